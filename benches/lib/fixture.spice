@@ -1,0 +1,26 @@
+
+* SUPPLY
+Vsupply vsrc0 0 pwl(0 0 {tramp} {vstart} {tstep} {vstart} {tstep+1u} {vend})
+* The square wave swings rip peak to peak around the supply once it starts at rip_delay.
+Vripple vsrc1 vsrc0 pulse(0 {rip} {rip_delay} 1n 1n {rip_period/2-1n} {rip_period})
+Vcentre vsrc vsrc1 pwl(0 0 {rip_delay} 0 {rip_delay+1n} {-rip/2})
+Rsupply vsrc vdd 1
+Vidd vdd vdd_ip 0
+
+* FRONT END AND BIAS SINK
+* Both turn on with the supply and cannot drive their pin outside VSS..VDD, as on the chip.
+Bin 0 iin_src I = {iin} * min(max(v(vsrc)/{vstart}, 0), 1) * (1 - exp(-max(v(vdd) - v(iin_src), 0)/0.05))
+Rin iin_src 0 100G
+Cin iin_src 0 0.5p
+Viin iin_src iin 0
+Bbias ibias_src 0 I = {ibias} * min(max(v(vsrc)/{vstart}, 0), 1) * (1 - exp(-max(v(ibias_src), 0)/0.05))
+Rbias ibias_src 0 100G
+Cbias ibias_src 0 0.5p
+Vibias ibias ibias_src 0
+
+* CHANNEL
+Xdut iin ibias vdd 0 0 spike vdd_ip 0 lif_channel
+
+* SPIKE LOAD
+Xload spike 0 0 vdd vdd spike_b sky130_fd_sc_hd__inv_1
+Cload spike 0 20f

@@ -1,0 +1,55 @@
+LIF channel transfer, 2 to 100 nA
+.param iin=2n ibias=100n tramp=10u vstart={vdd} vend={vdd} tstep=1 rip=0 rip_period=100n rip_delay=1
+.include $ROOT/benches/lib/fixture.spice
+.include $ROOT/cells/lif_channel.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.save v(spike) v(vdd) i(viin)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* One power-up for each input; the run is longer where the rate is lower.
+tran 10n 4m 0 100n uic
+wrdata transfer_2n.txt v(spike) v(vdd)
+meas tran iin_2n avg i(viin) from=1m to=4m
+
+alterparam iin=5n
+reset
+tran 10n 1.2m 0 50n uic
+wrdata transfer_5n.txt v(spike) v(vdd)
+meas tran iin_5n avg i(viin) from=400u to=1.2m
+
+alterparam iin=10n
+reset
+tran 5n 600u 0 50n uic
+wrdata transfer_10n.txt v(spike) v(vdd)
+meas tran iin_10n avg i(viin) from=200u to=600u
+
+alterparam iin=20n
+reset
+tran 5n 450u 0 50n uic
+wrdata transfer_20n.txt v(spike) v(vdd)
+meas tran iin_20n avg i(viin) from=150u to=450u
+
+alterparam iin=50n
+reset
+tran 5n 250u 0 20n uic
+wrdata transfer_50n.txt v(spike) v(vdd)
+meas tran iin_50n avg i(viin) from=100u to=250u
+
+alterparam iin=100n
+reset
+tran 5n 200u 0 20n uic
+wrdata transfer_100n.txt v(spike) v(vdd)
+meas tran iin_100n avg i(viin) from=80u to=200u
+
+let iin_2n_na = iin_2n*1e9
+let iin_5n_na = iin_5n*1e9
+let iin_10n_na = iin_10n*1e9
+let iin_20n_na = iin_20n*1e9
+let iin_50n_na = iin_50n*1e9
+let iin_100n_na = iin_100n*1e9
+print iin_2n_na iin_5n_na iin_10n_na iin_20n_na iin_50n_na iin_100n_na
+.endc
+.end

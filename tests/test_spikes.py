@@ -1,0 +1,181 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lif import post, spikes
+
+CASES = Path(__file__).resolve().parent / "cases"
+ROOT = CASES.parent.parent
+COLUMNS = ["time", "v(spike)", "v(vdd)"]
+
+
+def events_of(name):
+    trace = spikes.read_trace(CASES / name, COLUMNS)
+    return spikes.find_events(trace["time"], trace["v(spike)"], trace["v(vdd)"])
+
+
+def run_post(folder, *args):
+    return subprocess.run([sys.executable, "-m", "lif.post", *args, "--dir", str(folder)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def figures(output):
+    values = {}
+    for line in output.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name] = float(value)
+    return values
+
+
+# PULSE TRAINS
+
+def test_known_rate_and_width():
+    events = events_of("train_40k.txt")
+    assert len(events) == 12
+    assert spikes.malformed(events) == 0
+    assert spikes.rate(events) == pytest.approx(40e3, rel=1e-3)
+    widths = [event.width for event in events]
+    assert np.allclose(widths, 202e-9, rtol=0.01)
+
+
+def test_rate_window():
+    events = events_of("train_40k.txt")
+    assert spikes.rate(events, after=100e-6) == pytest.approx(40e3, rel=1e-3)
+    assert spikes.rate(events, after=200e-6) is None
+
+
+def test_swapped_edges_are_not_spikes():
+    trace = spikes.read_trace(CASES / "train_40k.txt", COLUMNS)
+    inverted = trace["v(vdd)"] - trace["v(spike)"]
+    events = spikes.find_events(trace["time"], inverted, trace["v(vdd)"])
+    assert all(not event.formed for event in events)
+
+
+def test_glitch_after_each_spike_doubles_the_rate():
+    events = events_of("train_glitch.txt")
+    assert spikes.malformed(events) == 12
+    assert spikes.rate(events) == pytest.approx(80e3, rel=0.05)
+
+
+def test_short_swing_is_kept():
+    events = events_of("train_short_swing.txt")
+    assert spikes.smallest_swing(events) == pytest.approx(80.0, abs=0.5)
+    assert spikes.malformed(events) == 6
+
+
+def test_stuck_high_gives_no_spike():
+    events = events_of("stuck_high.txt")
+    assert len(events) == 1 and not events[0].formed
+    assert spikes.rate(events) is None
+    assert spikes.first_regular(events) is None
+    assert spikes.smallest_swing(events) is None
+
+
+def test_lone_powerup_edge_gives_no_spike():
+    events = events_of("powerup_edge.txt")
+    assert len(events) == 1 and not events[0].formed
+    assert spikes.first_regular(events) is None
+
+
+def test_first_of_five_regular_spikes():
+    events = events_of("train_settling.txt")
+    assert spikes.first_regular(events) == pytest.approx(100e-6 + 1e-9, abs=5e-9)
+    assert spikes.first_regular(events_of("train_40k.txt")) == pytest.approx(20e-6 + 1e-9, abs=5e-9)
+
+
+# FIGURES
+
+def test_linearity_of_a_known_bent_transfer():
+    # line through (1, 1), (2, 3), (3, 3) is 1/3 + x, worst deviation 2/3 at x = 2, of a rate of 3
+    assert spikes.linearity_pct([1, 2, 3], [1, 3, 3]) == pytest.approx(200 / 9, rel=1e-9)
+    assert spikes.linearity_pct([2, 5, 10, 20, 50, 100], [3 * value + 7 for value in (2, 5, 10, 20, 50, 100)]) \
+        == pytest.approx(0, abs=1e-9)
+
+
+def test_linearity_takes_the_rate_at_the_largest_current():
+    currents = [100, 50, 20, 10, 5, 2.0]
+    rates = [value * (1 - 1e-4 * value) for value in currents]
+    assert spikes.linearity_pct(currents, rates) == pytest.approx(
+        spikes.linearity_pct(currents[::-1], rates[::-1]), rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_corner_in_both_orders(order):
+    rates = list({"ss_cold": 29.0, "ff_hot": 55.0}.items())[::order]
+    assert spikes.worst_corner(dict(rates), low=25, high=60) == ("ff_hot", pytest.approx(5 / 60))
+    assert spikes.worst_corner(dict(rates), low=25)[0] == "ss_cold"
+    assert spikes.worst_corner(dict(rates), high=60)[0] == "ff_hot"
+
+
+def test_shift():
+    assert spikes.shift_pct(40e3, 41e3) == pytest.approx(2.5)
+    assert spikes.shift_pct(41e3, 40e3) == pytest.approx(100 / 41)
+    assert spikes.shift_pct(None, 40e3) is None
+
+
+def test_mean_over_whole_periods():
+    time = np.linspace(0, 100e-6, 1001)
+    current = 1e-6 + 0.5e-6 * np.sin(2 * np.pi * time / 25e-6)
+    train = [spikes.Event(rise, rise + 2e-7, 1.0, 0.0, True) for rise in (10e-6, 35e-6, 60e-6, 85e-6)]
+    assert spikes.mean_over_periods(time, current, train) == pytest.approx(1e-6, rel=1e-3)
+
+
+# POST STEP AND DAMAGED OUTPUT
+
+def test_post_prints_rate(tmp_path):
+    shutil.copy(CASES / "train_40k.txt", tmp_path / "rate.txt")
+    result = run_post(tmp_path, "rate", "--stop-us", "320", "--after-us", "0")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"f_khz": pytest.approx(40.0, rel=1e-3), "malformed": 0}
+
+
+def test_post_counts_short_pulses_in_nofire(tmp_path):
+    shutil.copy(CASES / "short_pulses.txt", tmp_path / "nofire.txt")
+    result = run_post(tmp_path, "nofire", "--stop-us", "5000", "--after-us", "1000")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["spikes"] == 48 and values["malformed"] == 48
+    assert values["vmem_max_mv"] == pytest.approx(20.0)
+
+
+def test_post_quiet_nofire(tmp_path):
+    shutil.copy(CASES / "quiet.txt", tmp_path / "nofire.txt")
+    result = run_post(tmp_path, "nofire", "--stop-us", "5000", "--after-us", "1000")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"spikes": 0, "malformed": 0, "vmem_max_mv": pytest.approx(20.0)}
+
+
+def test_post_stuck_high_prints_no_figure(tmp_path):
+    shutil.copy(CASES / "stuck_high.txt", tmp_path / "spike.txt")
+    result = run_post(tmp_path, "spike", "--stop-us", "320")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert "first_us" not in values and "swing_pct" not in values
+    assert values["malformed"] == 1
+
+
+@pytest.mark.parametrize("case", ["empty.txt", "truncated.txt", "garbled.txt", "cut_short.txt", None])
+def test_damaged_output_fails(tmp_path, case):
+    if case:
+        shutil.copy(CASES / case, tmp_path / "rate.txt")
+    result = run_post(tmp_path, "rate", "--stop-us", "320")
+    assert result.returncode != 0
+    assert "f_khz" not in result.stdout
+
+
+def test_transfer_missing_run_fails(tmp_path):
+    for current in (2, 5, 10, 20, 50):
+        shutil.copy(CASES / "train_40k.txt", tmp_path / f"transfer_{current}n.txt")
+    result = run_post(tmp_path, "transfer", "--currents", "2,5,10,20,50,100", "--stop-us", "320")
+    assert result.returncode != 0
+    assert "dev_pct" not in result.stdout
+
+
+def test_post_needs_a_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit):
+        post.main(["rate", "--stop-us", "320"])
