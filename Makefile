@@ -25,9 +25,10 @@ gmid:
 cases:
 	$(PYTHON) tests/cases/make_cases.py
 
+# The plot is committed as doc/plots/mem_spike_tt.png, made by this target.
 demo:
-	signoff sim signoff/lif.toml rate --corner tt
-	$(PYTHON) -m lif.demo build/signoff/lif.sim.rate/spec/rate/tt/rate.txt doc/demo.png
+	signoff sim signoff/lif.toml spike --corner tt --samples 0
+	$(PYTHON) -m lif.demo build/signoff/lif.sim.spike/spec/spike/tt/spike.txt doc/plots/mem_spike_tt.png
 
 clean:
 	rm -rf build

@@ -14,6 +14,8 @@ set wr_vecnames
 tran 5n 450u 0 50n uic
 wrdata clean.txt v(spike) v(vdd)
 meas tran iin_clean avg i(viin) from=200u to=450u
+let iin_clean_na = iin_clean*1e9
+echo "iin_clean_na = $&iin_clean_na"
 
 * RIPPLE
 * It starts once the channel has settled, to save the edges of the power-up.
@@ -23,9 +25,8 @@ reset
 tran 1n 450u 0 50n uic
 wrdata ripple.txt v(spike) v(vdd)
 meas tran iin_ripple avg i(viin) from=200u to=450u
-
-let iin_clean_na = iin_clean*1e9
 let iin_ripple_na = iin_ripple*1e9
-print iin_clean_na iin_ripple_na
+echo "iin_ripple_na = $&iin_ripple_na"
+
 .endc
 .end

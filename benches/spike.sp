@@ -3,14 +3,14 @@ LIF channel power-up and spike swing at 20 nA
 .include $ROOT/benches/lib/fixture.spice
 .include $ROOT/cells/lif_channel.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.save v(spike) v(vdd) i(viin) i(vibias)
+.save v(spike) v(vdd) v(xdut.mem) i(viin) i(vibias)
 .tran 5n 500u 0 50n uic
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata spike.txt v(spike) v(vdd)
+wrdata spike.txt v(spike) v(vdd) v(xdut.mem)
 meas tran iin_avg avg i(viin) from=250u to=500u
 meas tran ibias_avg avg i(vibias) from=250u to=500u
 let iin_na = iin_avg*1e9

@@ -13,43 +13,48 @@ set wr_vecnames
 tran 10n 4m 0 100n uic
 wrdata transfer_2n.txt v(spike) v(vdd)
 meas tran iin_2n avg i(viin) from=1m to=4m
+let iin_2n_na = iin_2n*1e9
+echo "iin_2n_na = $&iin_2n_na"
 
 alterparam iin=5n
 reset
 tran 10n 1.2m 0 50n uic
 wrdata transfer_5n.txt v(spike) v(vdd)
 meas tran iin_5n avg i(viin) from=400u to=1.2m
+let iin_5n_na = iin_5n*1e9
+echo "iin_5n_na = $&iin_5n_na"
 
 alterparam iin=10n
 reset
 tran 5n 600u 0 50n uic
 wrdata transfer_10n.txt v(spike) v(vdd)
 meas tran iin_10n avg i(viin) from=200u to=600u
+let iin_10n_na = iin_10n*1e9
+echo "iin_10n_na = $&iin_10n_na"
 
 alterparam iin=20n
 reset
 tran 5n 450u 0 50n uic
 wrdata transfer_20n.txt v(spike) v(vdd)
 meas tran iin_20n avg i(viin) from=150u to=450u
+let iin_20n_na = iin_20n*1e9
+echo "iin_20n_na = $&iin_20n_na"
 
 alterparam iin=50n
 reset
 tran 5n 250u 0 20n uic
 wrdata transfer_50n.txt v(spike) v(vdd)
 meas tran iin_50n avg i(viin) from=100u to=250u
+let iin_50n_na = iin_50n*1e9
+echo "iin_50n_na = $&iin_50n_na"
 
 alterparam iin=100n
 reset
 tran 5n 200u 0 20n uic
 wrdata transfer_100n.txt v(spike) v(vdd)
 meas tran iin_100n avg i(viin) from=80u to=200u
-
-let iin_2n_na = iin_2n*1e9
-let iin_5n_na = iin_5n*1e9
-let iin_10n_na = iin_10n*1e9
-let iin_20n_na = iin_20n*1e9
-let iin_50n_na = iin_50n*1e9
 let iin_100n_na = iin_100n*1e9
-print iin_2n_na iin_5n_na iin_10n_na iin_20n_na iin_50n_na iin_100n_na
+echo "iin_100n_na = $&iin_100n_na"
+
 .endc
 .end

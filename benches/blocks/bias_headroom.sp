@@ -1,14 +1,91 @@
-bias headroom placeholder
-V1 vdd 0 {vdd}
-X1 ib ith itail icmp iref ilk vbc vdd 0 lif_bias
-R2 ith 0 1meg
-R3 itail 0 1meg
-R4 icmp 0 1meg
-R5 iref 0 1meg
-R6 ilk 0 1meg
-R7 vbc 0 1meg
+lif_bias output currents, saturation margins, supply step and VBP start-up
+
+.param tail_drop = {vdd < 1.7 ? 0.75 : 0.65}
+
+* SUPPLY
+Vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+Vidd vdd vdd_block 0
+
+* BIAS SINK
+* It turns on with the supply and cannot pull the pin below VSS, as on the chip.
+Bbias ibias 0 I = 100n * min(max(v(vdd)/1.5, 0), 1) * (1 - exp(-max(v(ibias), 0)/0.01))
+
+Xdut ibias ith itail icmp iref ilk vbc vdd_block 0 lif_bias
+
+* LOADS
+Vith ith ith_load 0
+Rth ith_load 0 3meg
+Vitail itail tail_node 0
+Etail tail_node tail_offset vdd 0 1
+Vtail_offset tail_offset 0 {-tail_drop}
+Vicmp icmp cmp_node 0
+Ecmp cmp_node 0 vdd 0 0.5
+Viref iref ref_node 0
+Xref_diode ref_node ref_node 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vilk ilk leak_node 0
+Xleak_diode leak_node leak_node 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cvbc vbc 0 5f
+
 .control
+set noaskquit
+
+* OPERATING POINT
 op
-echo "x = 1"
+let vnom = v(vdd)
+let ith_na = i(vith)*1e9
+let itail_na = i(vitail)*1e9
+let icmp_na = i(vicmp)*1e9
+let iref_na = i(viref)*1e9
+let ilk_na = i(vilk)*1e9
+let ibias_na = -i(vidd)*0 + 100
+let idd_na = i(vidd)*1e9
+let vbp_v = v(ibias)
+let vsg_bp_v = v(vdd) - v(ibias)
+let vbc_v = v(vbc)
+let vdd_minus_vbc_v = v(vdd) - v(vbc)
+let vth_v = v(ith)
+print ith_na itail_na icmp_na iref_na ilk_na idd_na vbp_v vsg_bp_v vbc_v vdd_minus_vbc_v vth_v
+
+* SATURATION MARGINS
+let margin_diode_mv = 1000*(abs(@m.xdut.xpdiode1d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpdiode1d.msky130_fd_pr__pfet_01v8[vdsat]))
+let margin_ith_mirror_mv = 1000*(abs(@m.xdut.xpth1d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpth1d.msky130_fd_pr__pfet_01v8[vdsat]))
+let margin_ith_cascode_mv = 1000*(abs(@m.xdut.xpthc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpthc.msky130_fd_pr__pfet_01v8[vdsat]))
+let margin_iref_mirror_mv = 1000*(abs(@m.xdut.xpref1d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpref1d.msky130_fd_pr__pfet_01v8[vdsat]))
+let margin_iref_cascode_mv = 1000*(abs(@m.xdut.xprefc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xprefc.msky130_fd_pr__pfet_01v8[vdsat]))
+let margin_ilk_mirror_mv = 1000*(abs(@m.xdut.xpleak1d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpleak1d.msky130_fd_pr__pfet_01v8[vdsat]))
+let margin_ilk_cascode_mv = 1000*(abs(@m.xdut.xpleakc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpleakc.msky130_fd_pr__pfet_01v8[vdsat]))
+let margin_itail_mv = 1000*(abs(@m.xdut.xptail1d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xptail1d.msky130_fd_pr__pfet_01v8[vdsat]))
+let margin_icmp_mv = 1000*(abs(@m.xdut.xpcmp1d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpcmp1d.msky130_fd_pr__pfet_01v8[vdsat]))
+let margin_feed_mv = 1000*(abs(@m.xdut.xpfeed1d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpfeed1d.msky130_fd_pr__pfet_01v8[vdsat]))
+let margin_vbc_sink_mv = 1000*(@m.xdut.xnsink.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xnsink.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_vbc_stack_mv = 1000*(abs(@m.xdut.xpvbcs.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpvbcs.msky130_fd_pr__pfet_01v8[vdsat]))
+let margin_vbc_replica_mv = 1000*(abs(@m.xdut.xpvbcd.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpvbcd.msky130_fd_pr__pfet_01v8[vdsat]))
+let margin_unit_source_mv = 1000*(abs(@m.xdut.xpth1s.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpth1s.msky130_fd_pr__pfet_01v8[vdsat]))
+print margin_diode_mv margin_ith_mirror_mv margin_ith_cascode_mv margin_iref_mirror_mv margin_iref_cascode_mv
+print margin_ilk_mirror_mv margin_ilk_cascode_mv margin_itail_mv margin_icmp_mv margin_feed_mv
+print margin_vbc_sink_mv margin_vbc_stack_mv margin_vbc_replica_mv margin_unit_source_mv
+print @m.xdut.xpth1d.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpth1d.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xpth1d.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.xpth1d.msky130_fd_pr__pfet_01v8[vth]
+print @m.xdut.xpth1s.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpth1s.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xpthc.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.xpthc.msky130_fd_pr__pfet_01v8[vth]
+print @m.xdut.xpthc.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpthc.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xpvbcs.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpvbcs.msky130_fd_pr__pfet_01v8[vdsat]
+print @m.xdut.xnsink.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xnsink.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xnsink.msky130_fd_pr__nfet_01v8[vgs]
+
+* SUPPLY STEP
+alter vsupply dc = 1.62
+op
+let ith_low = i(vith)
+let itail_low = i(vitail)
+let icmp_low = i(vicmp)
+let iref_low = i(viref)
+let ilk_low = i(vilk)
+alter vsupply dc = 1.98
+op
+let ith_step_pct = 100*(i(vith) - ith_low)/ith_low
+let itail_step_pct = 100*(i(vitail) - itail_low)/itail_low
+let icmp_step_pct = 100*(i(vicmp) - icmp_low)/icmp_low
+let iref_step_pct = 100*(i(viref) - iref_low)/iref_low
+let ilk_step_pct = 100*(i(vilk) - ilk_low)/ilk_low
+print ith_step_pct itail_step_pct icmp_step_pct iref_step_pct ilk_step_pct
+alter vsupply dc = vnom
+
 .endc
 .end
