@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: ci check signoff pending gmid demo cases clean
+.PHONY: ci check signoff pending gmid demo cases area clean
 
 ci: check signoff pending
 
@@ -21,6 +21,10 @@ pending:
 
 gmid:
 	$(PYTHON) -m lif.gmid
+
+area:
+	$(PYTHON) -m lif.area cells/lif_bias.spice cells/lif_synapse.spice cells/lif_membrane.spice \
+		cells/lif_comparator.spice cells/lif_refractory.spice
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

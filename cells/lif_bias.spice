@@ -54,7 +54,8 @@ XPFEED2S feed_s2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=
 XPFEED2D vbn IBIAS feed_s2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNDIODE vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; 100 nA/um, gm/ID about 18, low VDSAT for the sink
 XNSINK VBC vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPVBCS vbc_stack VBC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; W/L 0.083 sets VDD - VBC near 1.15 V at 50 nA
+XPVBCS1 vbc_mid VBC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; two 0.42/20 in series, W/L 0.0105:
+XPVBCS2 vbc_stack VBC vbc_mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; strong inversion at 50 nA, sets VDD - VBC near 1.3 V so the mirror outputs keep 0.3 V
 XPVBCD VBC VBC vbc_stack VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; replica of the output cascodes at 4.2 nA/um
 
 * VBP BYPASS
@@ -84,4 +85,5 @@ Cw_feed_s1 feed_s1 VSS 1f  ; estimated wire load
 Cw_feed_s2 feed_s2 VSS 1f  ; estimated wire load
 Cw_vbn vbn VSS 2f  ; estimated wire load
 Cw_vbc_stack vbc_stack VSS 1f  ; estimated wire load
+Cw_vbc_mid vbc_mid VSS 1f  ; estimated wire load
 .ends lif_bias

@@ -58,7 +58,7 @@ let margin_itail_mv = 1000*(abs(@m.xdut.xptail1d.msky130_fd_pr__pfet_01v8[vds]) 
 let margin_icmp_mv = 1000*(abs(@m.xdut.xpcmp1d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpcmp1d.msky130_fd_pr__pfet_01v8[vdsat]))
 let margin_feed_mv = 1000*(abs(@m.xdut.xpfeed1d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpfeed1d.msky130_fd_pr__pfet_01v8[vdsat]))
 let margin_vbc_sink_mv = 1000*(@m.xdut.xnsink.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xnsink.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_vbc_stack_mv = 1000*(abs(@m.xdut.xpvbcs.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpvbcs.msky130_fd_pr__pfet_01v8[vdsat]))
+let margin_vbc_stack_mv = 1000*(abs(@m.xdut.xpvbcs2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpvbcs2.msky130_fd_pr__pfet_01v8[vdsat]))
 let margin_vbc_replica_mv = 1000*(abs(@m.xdut.xpvbcd.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpvbcd.msky130_fd_pr__pfet_01v8[vdsat]))
 let margin_unit_source_mv = 1000*(abs(@m.xdut.xpth1s.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpth1s.msky130_fd_pr__pfet_01v8[vdsat]))
 print margin_diode_mv margin_ith_mirror_mv margin_ith_cascode_mv margin_iref_mirror_mv margin_iref_cascode_mv
@@ -66,7 +66,7 @@ print margin_ilk_mirror_mv margin_ilk_cascode_mv margin_itail_mv margin_icmp_mv 
 print margin_vbc_sink_mv margin_vbc_stack_mv margin_vbc_replica_mv margin_unit_source_mv
 print @m.xdut.xpth1d.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpth1d.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xpth1d.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.xpth1d.msky130_fd_pr__pfet_01v8[vth]
 print @m.xdut.xpth1s.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpth1s.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xpthc.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.xpthc.msky130_fd_pr__pfet_01v8[vth]
-print @m.xdut.xpthc.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpthc.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xpvbcs.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpvbcs.msky130_fd_pr__pfet_01v8[vdsat]
+print @m.xdut.xpthc.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpthc.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xpvbcs2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpvbcs2.msky130_fd_pr__pfet_01v8[vdsat]
 print @m.xdut.xnsink.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xnsink.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xnsink.msky130_fd_pr__nfet_01v8[vgs]
 
 * SUPPLY STEP
@@ -79,13 +79,13 @@ let iref_low = i(viref)
 let ilk_low = i(vilk)
 alter vsupply dc = 1.98
 op
-let ith_step_pct = 100*(i(vith) - ith_low)/ith_low
-let itail_step_pct = 100*(i(vitail) - itail_low)/itail_low
-let icmp_step_pct = 100*(i(vicmp) - icmp_low)/icmp_low
-let iref_step_pct = 100*(i(viref) - iref_low)/iref_low
-let ilk_step_pct = 100*(i(vilk) - ilk_low)/ilk_low
+* Each op makes a new plot; the 1.62 V currents are read back from the plot before.
+let ith_step_pct = 100*(i(vith) - op2.ith_low)/op2.ith_low
+let itail_step_pct = 100*(i(vitail) - op2.itail_low)/op2.itail_low
+let icmp_step_pct = 100*(i(vicmp) - op2.icmp_low)/op2.icmp_low
+let iref_step_pct = 100*(i(viref) - op2.iref_low)/op2.iref_low
+let ilk_step_pct = 100*(i(vilk) - op2.ilk_low)/op2.ilk_low
 print ith_step_pct itail_step_pct icmp_step_pct iref_step_pct ilk_step_pct
-alter vsupply dc = vnom
 
 .endc
 .end
