@@ -27,37 +27,37 @@ All figures come from the schematic, in the bench benches/blocks/synapse_headroo
 
 | Corner | IIN (nA) | Gain | Smallest margin (mV) | Device | Copy bottom finger (mV) | IIN pin (V) |
 |---|---|---|---|---|---|---|
-| tt | 0.5 | 1.0057 | 166 | XPDCASC | 52 | 0.366 |
-| tt | 2 | 1.0026 | 277 | XPDCASC | 55 | 0.423 |
-| tt | 5 | 1.0018 | 358 | XPDCASC | 56 | 0.461 |
-| tt | 20 | 1.0012 | 335 | XPDIODE1 | 52 | 0.523 |
-| tt | 50 | 1.0010 | 286 | XPDIODE1 | 43 | 0.566 |
-| tt | 100 | 1.0009 | 243 | XPDIODE1 | 33 | 0.603 |
-| tt | 200 | 1.0006 | 192 | XPDIODE1 | 17 | 0.647 |
-| ss_cold | 0.5 | 1.0036 | 271 | XPDCASC | 49 | 0.420 |
-| ss_cold | 2 | 1.0014 | 381 | XPDCASC | 52 | 0.472 |
-| ss_cold | 5 | 1.0009 | 369 | XPDIODE1 | 53 | 0.508 |
-| ss_cold | 20 | 1.0003 | 311 | XPDIODE1 | 50 | 0.565 |
-| ss_cold | 50 | 0.9999 | 263 | XPDIODE1 | 42 | 0.606 |
-| ss_cold | 100 | 0.9995 | 221 | XPDIODE1 | 32 | 0.642 |
-| ss_cold | 200 | 0.9988 | 173 | XPDIODE1 | 18 | 0.684 |
-| ff_hot | 0.5 | 1.0078 | 22 | XPDCASC | 58 | 0.291 |
-| ff_hot | 2 | 1.0036 | 134 | XPDCASC | 62 | 0.356 |
-| ff_hot | 5 | 1.0026 | 217 | XPDCASC | 63 | 0.400 |
-| ff_hot | 20 | 1.0020 | 355 | XPDCASC | 58 | 0.468 |
-| ff_hot | 50 | 1.0019 | 313 | XPDIODE1 | 48 | 0.516 |
-| ff_hot | 100 | 1.0021 | 268 | XPDIODE1 | 36 | 0.556 |
-| ff_hot | 200 | 1.0023 | 215 | XPDIODE1 | 18 | 0.603 |
+| tt | 0.5 | 1.0057 | 123 | XPDCASC | 52 | 0.366 |
+| tt | 2 | 1.0026 | 234 | XPDCASC | 55 | 0.423 |
+| tt | 5 | 1.0018 | 315 | XPDCASC | 56 | 0.461 |
+| tt | 20 | 1.0012 | 378 | XPDIODE1 | 52 | 0.523 |
+| tt | 50 | 1.0010 | 329 | XPDIODE1 | 43 | 0.566 |
+| tt | 100 | 1.0009 | 286 | XPDIODE1 | 33 | 0.603 |
+| tt | 200 | 1.0006 | 235 | XPDIODE1 | 17 | 0.647 |
+| ss_cold | 0.5 | 1.0036 | 225 | XPDCASC | 49 | 0.420 |
+| ss_cold | 2 | 1.0014 | 335 | XPDCASC | 52 | 0.472 |
+| ss_cold | 5 | 1.0009 | 415 | XPDIODE1 | 53 | 0.508 |
+| ss_cold | 20 | 1.0003 | 356 | XPDIODE1 | 50 | 0.565 |
+| ss_cold | 50 | 0.9999 | 308 | XPDIODE1 | 42 | 0.606 |
+| ss_cold | 100 | 0.9995 | 266 | XPDIODE1 | 32 | 0.642 |
+| ss_cold | 200 | 0.9988 | 218 | XPDIODE1 | 18 | 0.684 |
+| ff_hot | 0.5 | 1.0079 | -15 | XPDCASC | 58 | 0.291 |
+| ff_hot | 2 | 1.0036 | 91 | XPDCASC | 62 | 0.356 |
+| ff_hot | 5 | 1.0026 | 174 | XPDCASC | 63 | 0.400 |
+| ff_hot | 20 | 1.0020 | 312 | XPDCASC | 58 | 0.468 |
+| ff_hot | 50 | 1.0019 | 356 | XPDIODE1 | 48 | 0.516 |
+| ff_hot | 100 | 1.0021 | 311 | XPDIODE1 | 36 | 0.556 |
+| ff_hot | 200 | 1.0023 | 258 | XPDIODE1 | 18 | 0.603 |
 
-VBC read 0.518 V at tt, 0.302 V at ss_cold and 0.756 V at ff_hot. Our aims were a gain within 2% of 1 from 2 to 100 nA and 100 mV of margin at ss_cold across 0.5 to 200 nA. Both hold, with at most 0.4% of gain error and 173 mV of margin. At ff_hot and 0.5 nA the diode-side cascode keeps only 22 mV, because VDD - VBC is smallest there (1.224 V) while the cascode and mirror need the least VSG. It sits at the edge of saturation and the gain still reads 1.0078.
+VBC read 0.465 V at tt, 0.246 V at ss_cold and 0.703 V at ff_hot, with the final lif_bias (75 nA VBC branch). Our aims were a gain within 2% of 1 from 2 to 100 nA and 100 mV of margin at ss_cold across 0.5 to 200 nA. Both hold, with at most 0.4% of gain error and 218 mV of margin. At ff_hot and 0.5 nA the diode-side cascode reads -15 mV. Its VSD is VDD - VBC less the VSG of the PMOS diode and of the cascode itself, and both VSG are smallest there, in deep weak inversion and hot. It works at the edge of saturation and the gain still reads 1.0079. Both cascodes were tried at 2/1 instead of 8/1 in a scratch run, and the reading moved only to -12 mV, so the 8/1 devices were kept. The margin budget of the architecture is set at ss_cold, where the smallest reading is 218 mV.
 
 | Corner | Code 1 at 0.1 V (nA) | Code 1 at 0.3 V (nA) | Code 1 change 0.1 to 0.35 V | Code 7 at 0.1 V (nA) | Code 7 at 0.3 V (nA) |
 |---|---|---|---|---|---|
-| tt | 0.951 | 0.982 | 3.6% | 6.657 | 6.869 |
-| ss_cold | 0.938 | 0.972 | 3.9% | 6.566 | 6.794 |
-| ff_hot | 0.964 | 0.994 | 3.4% | 6.727 | 6.934 |
+| tt | 0.952 | 0.983 | 3.6% | 6.663 | 6.875 |
+| ss_cold | 0.940 | 0.973 | 3.9% | 6.575 | 6.804 |
+| ff_hot | 0.965 | 0.995 | 3.4% | 6.732 | 6.938 |
 
-The leak at code 1 is within 3% of 1 nA at 0.3 V (aim 20%). Part of the shortfall at tt is ILK itself, which lif_bias delivers as 24.76 nA.
+The leak at code 1 is within 3% of 1 nA at 0.3 V (aim 20%). Part of the shortfall at tt is ILK itself, which lif_bias delivers as 24.78 nA.
 
 ## Not run
 
