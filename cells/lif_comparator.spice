@@ -31,10 +31,12 @@ XPTHB th_drain ITH ITAIL ITAIL sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=1.16 as=2.32
 * Below about 0.15 V of input (VTH at power-up) both pair devices run in triode under the
 * cascodes and the output would sit near balance. The VTH-side cascode is half as wide, so there
 * the MEM side wins and FIRE stays low. In normal operation a cascode does not set the current.
-XPCASMEM pair_diode VSS mem_drain mem_drain sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 12.5 nA/um, gm/ID 18; leaves the pair about 0.2 V
-XPCASTH first VSS th_drain th_drain sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 25 nA/um, gm/ID 17.5
+XPCASMEM first VSS mem_drain mem_drain sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 12.5 nA/um, gm/ID 18; leaves the pair about 0.2 V
+XPCASTH pair_diode VSS th_drain th_drain sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 25 nA/um, gm/ID 17.5
 
 * MIRROR LOAD
+* The VTH side is the diode, so the output falls as MEM rises above VTH. With no bias current at
+* power-up the gain stage is off and ICMP sits at VSS, which is the idle state, and FIRE stays low.
 XNLOADD pair_diode pair_diode VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78  ; 83 nA/um, gm/ID 21; 2.4 um2, adds 4.4 mV at the input
 XNLOADO mirror_out pair_diode VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78  ; matched to the diode
 
@@ -48,19 +50,18 @@ XNSHIFT first first mirror_out VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as
 XNGAIN ICMP first VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; 119 nA/um at the trip, gm/ID 23
 
 * REGENERATION
-* Once the first inverter turns, a copy of the gain device doubles the pull-down on ICMP. It is
-* gated by the first stage too, so it lets go as soon as the reset pulls MEM below VTH.
-XNFBEN ICMP fire_early regen VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; switch
+* While the channel is idle a copy of the gain device doubles the pull-down on ICMP. Once ICMP
+* rises past the first inverter the copy lets go, and it is back as soon as the reset pulls MEM
+* below VTH, so the stage switches with hysteresis in both directions.
+XNFBEN ICMP idle regen VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; switch
 XNFB regen first VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; copy of the gain device
 
 * INVERTER CHAIN
 * Minimum gates, because ICMP is the slowest node of the loop in both directions.
-XNINV1 fire_early ICMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; trips near 0.85 V
-XPINV1 fire_early ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum
-XNINV2 fire_b fire_early VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum
-XPINV2 fire_b fire_early VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; twice the NMOS width for a mid-supply trip
-XNINV3 FIRE fire_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; drives the FIRE wire and two gates
-XPINV3 FIRE fire_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; twice the NMOS width for a mid-supply trip
+XNINV1 idle ICMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; trips near 0.85 V
+XPINV1 idle ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum
+XNINV2 FIRE idle VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; drives the FIRE wire and two gates
+XPINV2 FIRE idle VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; twice the NMOS width for a mid-supply trip
 
 * WIRE LOADS
 Cw_rth1 rth1 VSS 0.5f  ; estimated wire load
@@ -78,6 +79,5 @@ Cw_pair_diode pair_diode VSS 1f  ; estimated wire load
 Cw_first first VSS 1f  ; estimated wire load
 Cw_mirror_out mirror_out VSS 0.5f  ; estimated wire load
 Cw_regen regen VSS 0.5f  ; estimated wire load
-Cw_fire_early fire_early VSS 1f  ; estimated wire load
-Cw_fire_b fire_b VSS 1f  ; estimated wire load
+Cw_idle idle VSS 1f  ; estimated wire load
 .ends lif_comparator

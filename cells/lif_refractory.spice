@@ -5,18 +5,8 @@ XNFIREB fire_b FIRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XPFIREB fire_b FIRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; twice the NMOS width for a mid-supply trip
 
 * SET
-* The timing node is set only in a short window after FIRE rises, while the delayed copy of FIRE
-* is still low. The ramp then starts with the pulse, whether or not the comparator has recovered.
-XPSET timing fire_b set_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; charges the node in well under the window
-XPWINDOW set_mid fire_late VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; series with the set device, same size
-
-* SET WINDOW, A FEW NS
-XNDELAY1 fire_d1 fire_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; long L for delay
-XPDELAY1 fire_d1 fire_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; long L for delay
-XNDELAY2 fire_d2 fire_d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; long L for delay
-XPDELAY2 fire_d2 fire_d1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; long L for delay
-XNDELAY3 fire_late fire_d2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; long L for delay
-XPDELAY3 fire_late fire_d2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; long L for delay
+* FIRE holds the timing node at VDD, so the ramp starts when the comparator lets go after the reset.
+XPSET timing fire_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; charges the node in about a ns
 
 * TIMING NODE
 XCTIME timing VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2  ; smallest MIM, 9.2 fF of the about 15 fF on the node
@@ -55,10 +45,6 @@ XNRESET MEM SPIKE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 
 
 * WIRE LOADS
 Cw_fire_b fire_b VSS 1f  ; estimated wire load
-Cw_set_mid set_mid VSS 0.5f  ; estimated wire load
-Cw_fire_d1 fire_d1 VSS 0.5f  ; estimated wire load
-Cw_fire_d2 fire_d2 VSS 0.5f  ; estimated wire load
-Cw_fire_late fire_late VSS 0.5f  ; estimated wire load
 Cw_nor_mid nor_mid VSS 0.5f  ; estimated wire load
 Cw_timing timing VSS 1f  ; estimated wire load
 Cw_spike_b spike_b VSS 1f  ; estimated wire load
