@@ -29,9 +29,10 @@ area:
 cases:
 	$(PYTHON) tests/cases/make_cases.py
 
-# The plot is committed as doc/plots/mem_spike_tt.png, made by this target.
+# The plot is committed as doc/plots/mem_spike_tt.png, made by this target. The run's rows are
+# printed but do not stop the plot; the plot step fails if the run left no trace.
 demo:
-	signoff sim signoff/lif.toml spike --corner tt --samples 0
+	-signoff sim signoff/lif.toml spike --corner tt --samples 0
 	$(PYTHON) -m lif.demo build/signoff/lif.sim.spike/spec/spike/tt/spike.txt doc/plots/mem_spike_tt.png
 
 clean:

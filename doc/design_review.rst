@@ -22,7 +22,7 @@ the two cases at the end of the table.
      - serious
      - The discharge NMOS is mirrored from IREF at four times (100 nA, only during the pulse), the
        node carries at most the smallest MIM, and the restored SPIKE output drives the reset NMOS.
-     - Block bench ``benches/blocks/refractory_pulse.sp`` (t_ref and t_dead at each corner), rows
+     - Block bench ``benches/blocks/refractory.sp`` (t_ref and t_dead at each corner), rows
        ``linearity`` and ``linearity_stretch``.
    * - 2
      - FIRE latched high at power-up: SPIKE follows the supply ramp and stays high, and a count of
@@ -64,7 +64,7 @@ the two cases at the end of the table.
        small filter carries into the next crossing.
      - minor
      - The VTH filter is sized so that VTH moves at most 0.5 mV per reset.
-     - Block bench ``benches/blocks/comparator_kickback.sp`` (vth_kick_mv), rows ``linearity``.
+     - Block bench ``benches/blocks/kickback.sp`` (vth_step_mv), rows ``linearity``.
    * - 8
      - The comparator's 50 nA gain stage had no bias line.
      - minor

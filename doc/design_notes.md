@@ -9,3 +9,25 @@ The first cut of lif_bias gave ITH = 94.2 nA instead of 100 nA (bias_headroom, t
 ## Figures lost between runs in one deck
 
 A `.meas` result lives in the plot of the run that made it, so a deck that runs several transients (transfer, ripple) lost the earlier figures, and a `let` that reads a vector of an earlier `op` failed with "no such vector". Each figure is now printed with `echo` straight after its measurement, and the bias bench reads the 1.62 V currents back from their plot by name (`op2.ith_low`).
+
+## Power-up pulse from a starved gain stage
+
+In the first cut of the comparator the gain stage pulled ICMP down when MEM rose above VTH. With no bias current during the supply ramp ICMP sat at VSS, so FIRE and SPIKE followed VDD up and the channel came out of the ramp in reset. The spike bench at tt counted that excursion as a malformed event, and its missing low base set the smallest swing to zero, so function_typical failed. We made the VTH side the diode of the mirror load, so the gain stage now pulls ICMP down while the channel is idle, and one inverter less turns ICMP into FIRE. With no bias current the chain now rests idle. The regeneration device stays where it was and doubles the pull-down while idle, which is positive feedback in the new sense. The spike bench at tt then met function_typical (100.1%).
+
+An excursion still remains at the end of the ramp. The comparator fires once while MEM and VTH are both near VSS, and the refractory node is set before IREF is up, so it is not discharged and SPIKE stays high for 3.9 to 5.6 us. That pulse fails the rows function (at ff_hot), no_fire and the pulse rows, and it stays in signoff/pending. A fix has to make the idle state win while both inputs are near VSS, or keep the set off until IREF flows.
+
+## Spikes cut short by integration ringing
+
+After the change above, the spike bench at tt showed SPIKE widths from 26 to 190 ns, 6 of 17 of them shorter than 50 ns. FIRE and SPIKE rang by a few mV at a 15 ns period between spikes, which is the trapezoidal rule's ringing on the stiff refractory nodes. With `.option method=gear` in the channel benches the widths at tt are 113 to 144 ns, and at ff_hot two of 22 spikes still read 37 ns, which is not yet traced.
+
+## Set window of the refractory
+
+The first cut set the refractory node only in a window of a few ns after FIRE rose, through a second PMOS switched by a delayed copy of FIRE. In the channel the window was often too short for the node to reach the NOR's trip point, and the pulse then lasted only as long as FIRE. FIRE now holds the node at VDD through one PMOS, so the ramp starts when the comparator lets go after the reset, and the delay chain was removed.
+
+## VTH filter set by the kickback
+
+Each reset pulls about 3.7 fC from VTH through the pair. The 0.5 mV limit per reset sets an 8 pF filter, which is larger than C_m and gives a time constant of 24 us at tt. It takes the area estimate to 0.0165 mm2 against the 0.01 mm2 budget, and it is in signoff/pending under area. Less pair gate area on the VTH side, or a cascode that isolates its gate from the tail, would cut the charge.
+
+## VBC branch at 75 nA
+
+At ss_cold the mirror outputs kept less than 100 mV with the 50 nA VBC branch, and ITH settled in 21.8 us. The branch now runs at 75 nA from a 25 nA feed, with narrower cascodes, so every saturated device keeps at least 112 mV at ss_cold and ITH settles in 18.1 us (bias_headroom). The block draws 200 nA besides its outputs, 50 nA more than the architecture's table, which the supply current (0.565 uA at tt) still leaves well inside the budget.

@@ -23,19 +23,23 @@ VTH is ITH times R_th. R_th is ten 0.35/40.7 um segments of res_xhigh_po in seri
 
 The input pair is PMOS, 16/0.5 um a side in two fingers, at 3.1 nA/um and gm/ID 20.7. It sits in its own n-well tied to ITAIL. Each pair drain goes through a PMOS cascode with its gate on VSS to an NMOS mirror (0.6/4). The cascodes hide the wide pair drains from the high-impedance output, which then carries only a few fF. They also keep the output swing off the gate of the VTH device.
 
-Between the mirror output and the gain stage sits a wide NMOS diode (4/0.15) as a level shift. While MEM is below VTH the mirror output rests in triode near VSS. Without the shift the gain-stage gate had to slew 0.5 V after the crossing on 50 nA of differential current, and the first cut took 0.43 us from crossing to SPIKE. With the cascodes and the shift it takes 0.13 us. The gain stage is an NMOS (0.42/0.5) loaded by ICMP. A copy of it, switched on by the first inverter, doubles the pull-down on ICMP once the chain starts to turn, so FIRE switches cleanly. That copy is gated by the first stage too, so the reset releases it.
+Between the mirror output and the gain stage sits a wide NMOS diode (4/0.15) as a level shift. The VTH side of the pair is the diode of the mirror load, so the mirror output, taken on the MEM side, falls as MEM rises above VTH. The gain stage is an NMOS (0.42/0.5) loaded by ICMP. It holds ICMP low while the channel is idle, and ICMP rises on the 50 nA of ICMP once MEM crosses VTH. Two inverters turn ICMP into FIRE. A copy of the gain device, switched on by the first inverter's output, doubles the pull-down while idle and lets go once ICMP has turned, so the stage switches with hysteresis in both directions. With no bias current, during the supply ramp, ICMP rests at VSS, which is the idle state.
+
+The first cut had the mirror the other way round and the gain stage pulled ICMP down to fire. The channel then came out of the supply ramp in reset, because a starved ICMP read as firing (see the design notes).
 
 Below about 0.15 V of input both pair devices run in triode under the cascodes. This happens only at power-up, while VTH is still low. The cascode on the VTH side is half as wide as the one on the MEM side, so in that region the MEM side wins and FIRE goes low once MEM has been reset. In normal operation a cascode does not set the current, so the asymmetry adds no offset there.
 
 ### Refractory
 
-FIRE sets the timing node to VDD through two series PMOS. The second one is switched off by a copy of FIRE delayed by three long-channel inverters, so the node is set only in a window of a few ns after FIRE rises. From then on four unit copies of the IREF diode (0.42/4 each, 100 nA in all) discharge the node. It carries the smallest MIM (2 x 2 um, 9.2 fF) and about 6 fF of devices and wiring. No switch is needed in the discharge path, because between pulses a keeper holds the node at VSS and the units carry no current.
+FIRE holds the timing node at VDD through one PMOS. Once the reset has pulled MEM below VTH and FIRE falls, four unit copies of the IREF diode (0.42/4 each, 100 nA in all) discharge the node. It carries the smallest MIM (2 x 2 um, 9.2 fF) and about 6 fF of devices and wiring. No switch is needed in the discharge path, because between pulses a keeper holds the node at VSS and the units carry no current. The first cut set the node only in a short window after FIRE rose, which in the channel was often too short.
 
-The first buffer stage is a NOR of the timing node and FIRE. SPIKE is high while the node is above about 0.5 V or FIRE is still high. A comparator that recovers late therefore stretches the pulse instead of starting a second one, and because the node is set only on the rising edge of FIRE, the ramp starts at once rather than after the comparator has recovered. The restored SPIKE output drives the reset NMOS (0.5/0.5) on MEM.
+The first buffer stage is a NOR of the timing node and FIRE. SPIKE is high while the node is above about 0.5 V or FIRE is still high. A comparator that recovers late therefore stretches the pulse instead of starting a second one. The restored SPIKE output drives the reset NMOS (0.5/0.5) on MEM.
 
 The set kicks the IREF line through the drains of the units and speeds the start of the ramp. A 50 fF MIM on IREF cuts the kick to about a third and still lets IREF charge the line within the supply ramp. A 0.25 pF bypass, tried first, held SPIKE high during the supply ramp, because the line then charged too slowly.
 
 ## Results
+
+The tables below were made on the first cut (the other mirror sense and the set window) and have not been rerun since the changes above. In the channel's spike bench at tt, after the changes, the SPIKE widths read 113 to 144 ns.
 
 All figures come from the schematic, with signoff sim, one run per bench and corner, and no mismatch. benches/blocks/refractory.sp connects both blocks with ideal bias currents that turn on with the supply (ITH and ITAIL 100 nA, ICMP 50 nA, IREF 25 nA), charges MEM with 100 nA into 1.6 pF, ramps VDD in 10 us through 1 Ohm, adds the pin wire loads of lif_channel, and loads SPIKE with a kit inv_1 and 20 fF. Timing figures are taken on the first firing after 140 us, when VTH has settled.
 
