@@ -41,9 +41,9 @@ XNLOADD pair_diode pair_diode VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174
 XNLOADO mirror_out pair_diode VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78  ; matched to the diode
 
 * LEVEL SHIFT
-* While MEM is below VTH the mirror output sits in triode near VSS. This wide diode holds the
-* gain-stage gate about 0.12 V below its trip point instead of 0.5 V, so the first stage has far
-* less to slew once MEM crosses. The trip then falls where the mirror output has just saturated.
+* The wide diode keeps the gain-stage gate close to its trip point, so the first stage has little
+* to slew once MEM crosses. It was sized on the first cut, with the mirror the other way round,
+* and has not been rechecked since.
 XNSHIFT first first mirror_out VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 12.5 nA/um, gm/ID 24; W/L 32 times the gain device
 
 * GAIN STAGE
