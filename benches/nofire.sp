@@ -6,9 +6,6 @@ LIF channel at 0.5 nA, no spike in 5 ms
 .save v(spike) v(vdd) v(xdut.mem) i(viin) i(vibias)
 .tran 10n 5.01m 0 200n uic
 
-* Trapezoidal integration rings on the refractory's fast edges and cuts some spikes short.
-.option method=gear
-
 .control
 set wr_singlescale
 set wr_vecnames

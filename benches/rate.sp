@@ -6,9 +6,6 @@ LIF channel rate at 20 nA
 .save v(spike) v(vdd) i(viin) i(vibias)
 .tran 5n 400u 0 50n uic
 
-* Trapezoidal integration rings on the refractory's fast edges and cuts some spikes short.
-.option method=gear
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -5,9 +5,6 @@ LIF channel rate at 20 nA under a 100 mV square wave on VDD, period 100n
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .save v(spike) v(vdd) i(viin)
 
-* Trapezoidal integration rings on the refractory's fast edges and cuts some spikes short.
-.option method=gear
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -6,9 +6,6 @@ LIF channel power-up and spike swing at 20 nA
 .save v(spike) v(vdd) v(xdut.mem) i(viin) i(vibias)
 .tran 5n 500u 0 50n uic
 
-* Trapezoidal integration rings on the refractory's fast edges and cuts some spikes short.
-.option method=gear
-
 .control
 set wr_singlescale
 set wr_vecnames

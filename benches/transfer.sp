@@ -5,9 +5,6 @@ LIF channel transfer, 2 to 100 nA
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .save v(spike) v(vdd) i(viin)
 
-* Trapezoidal integration rings on the refractory's fast edges and cuts some spikes short.
-.option method=gear
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -6,9 +6,6 @@ LIF channel rate at 20 nA, supply stepped from 1.62 to 1.98 V
 .save v(spike) v(vdd) i(viin) i(vibias)
 .tran 5n 750u 0 50n uic
 
-* Trapezoidal integration rings on the refractory's fast edges and cuts some spikes short.
-.option method=gear
-
 .control
 set wr_singlescale
 set wr_vecnames

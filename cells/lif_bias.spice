@@ -39,10 +39,13 @@ XPCMP1D ICMP IBIAS cmp_s1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0
 XPCMP2S cmp_s2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit, gm/ID 7.7; ratio 2 to the diode
 XPCMP2D ICMP IBIAS cmp_s2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit drain half
 
-* IREF AND ILK, 1 UNIT AND CASCODE EACH
+* IREF, 1 UNIT
+* Not cascoded, so it flows as soon as VBP is up and the refractory timer is biased before VBC
+* releases the synapse at power-up. It reaches neither MEM nor VTH.
 XPREF1S ref_s1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit, gm/ID 7.7; 14 um2 against 57, sigma(dVT) 1.7 mV
-XPREF1D ref_mirror IBIAS ref_s1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit drain half
-XPREFC IREF VBC ref_mirror VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; cascode 8.3 nA/um, gm/ID 18
+XPREF1D IREF IBIAS ref_s1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit drain half
+
+* ILK, 1 UNIT AND CASCODE
 XPLEAK1S leak_s1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit, gm/ID 7.7; 14 um2 against 57, sigma(dVT) 1.7 mV
 XPLEAK1D leak_mirror IBIAS leak_s1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit drain half
 XPLEAKC ILK VBC leak_mirror VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; cascode 8.3 nA/um, gm/ID 18
@@ -84,7 +87,6 @@ Cw_tail_s4 tail_s4 VSS 1f  ; estimated wire load
 Cw_cmp_s1 cmp_s1 VSS 1f  ; estimated wire load
 Cw_cmp_s2 cmp_s2 VSS 1f  ; estimated wire load
 Cw_ref_s1 ref_s1 VSS 1f  ; estimated wire load
-Cw_ref_mirror ref_mirror VSS 2f  ; estimated wire load
 Cw_leak_s1 leak_s1 VSS 1f  ; estimated wire load
 Cw_leak_mirror leak_mirror VSS 2f  ; estimated wire load
 Cw_feed_s1 feed_s1 VSS 1f  ; estimated wire load

@@ -9,11 +9,13 @@ Vidd vdd vdd_ip 0
 
 * FRONT END AND BIAS SINK
 * Both turn on with the supply and cannot drive their pin outside VSS..VDD, as on the chip.
-Bin 0 iin_src I = {iin} * min(max(v(vsrc)/{vstart}, 0), 1) * (1 - exp(-max(v(vdd) - v(iin_src), 0)/0.05))
+* Their turn-on factor is whole from 1.2 V up, well below the lowest supply under ripple (1.57 V),
+* so they deliver their full current through the ripple and the supply step.
+Bin 0 iin_src I = {iin} * min(max(v(vsrc)/1.2, 0), 1) * (1 - exp(-max(v(vdd) - v(iin_src), 0)/0.02))
 Rin iin_src 0 100G
 Cin iin_src 0 0.5p
 Viin iin_src iin 0
-Bbias ibias_src 0 I = {ibias} * min(max(v(vsrc)/{vstart}, 0), 1) * (1 - exp(-max(v(ibias_src), 0)/0.05))
+Bbias ibias_src 0 I = {ibias} * min(max(v(vsrc)/1.2, 0), 1) * (1 - exp(-max(v(ibias_src), 0)/0.02))
 Rbias ibias_src 0 100G
 Cbias ibias_src 0 0.5p
 Vibias ibias ibias_src 0
