@@ -39,7 +39,15 @@ let vbc_final = mean(v(vbc)[length(time)-50, length(time)-1])
 let vbc_out = abs(v(vbc) - vbc_final) gt 0.01
 let settle_vbc_us = 1e6*vecmax(vbc_out*time)
 let ith_final_na = 1e9*ith_final
-print settle_ith_us settle_vbc_us ith_final_na
+
+* IREF must flow before VBC falls and opens the cascoded outputs.
+let iref_tran = i(viref)
+let iref_final = mean(iref_tran[length(iref_tran)-50, length(iref_tran)-1])
+let iref_half_us = 1e6*vecmin(time + (iref_tran lt 0.5*iref_final))
+let vbc_open = v(vdd) - v(vbc)
+let vbc_open_final = mean(vbc_open[length(time)-50, length(time)-1])
+let vbc_half_us = 1e6*vecmin(time + (vbc_open lt 0.5*vbc_open_final))
+print settle_ith_us settle_vbc_us ith_final_na iref_half_us vbc_half_us
 
 * OPERATING POINT
 op
@@ -79,14 +87,13 @@ let margin_icmp_mv = 1000*(abs(@m.xdut.xpcmp1d.msky130_fd_pr__pfet_01v8[vds]) + 
 let margin_icmp_top_mv = 1000*(abs(@m.xdut.xpcmp1d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpcmp1d.msky130_fd_pr__pfet_01v8[vdsat]))
 let margin_feed_mv = 1000*(abs(@m.xdut.xpfeed1d.msky130_fd_pr__pfet_01v8[vds]) + abs(@m.xdut.xpfeed1s.msky130_fd_pr__pfet_01v8[vds]) - vdsat_unit)
 let margin_ith_cascode_mv = 1000*(abs(@m.xdut.xpthc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpthc.msky130_fd_pr__pfet_01v8[vdsat]))
-let margin_iref_cascode_mv = 1000*(abs(@m.xdut.xprefc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xprefc.msky130_fd_pr__pfet_01v8[vdsat]))
 let margin_ilk_cascode_mv = 1000*(abs(@m.xdut.xpleakc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpleakc.msky130_fd_pr__pfet_01v8[vdsat]))
 let margin_vbc_sink_mv = 1000*(@m.xdut.xnsink1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xnsink1.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_vbc_stack_top_mv = 1000*(abs(@m.xdut.xpvbcs2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpvbcs2.msky130_fd_pr__pfet_01v8[vdsat]))
 let margin_vbc_replica_mv = 1000*(abs(@m.xdut.xpvbcd.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpvbcd.msky130_fd_pr__pfet_01v8[vdsat]))
 print vdsat_unit_mv margin_diode_mv margin_feed_mv
 print margin_ith_mirror_mv margin_ith_mirror_top_mv margin_ith_cascode_mv
-print margin_iref_mirror_mv margin_iref_mirror_top_mv margin_iref_cascode_mv
+print margin_iref_mirror_mv margin_iref_mirror_top_mv
 print margin_ilk_mirror_mv margin_ilk_mirror_top_mv margin_ilk_cascode_mv
 print margin_itail_mv margin_itail_top_mv margin_icmp_mv margin_icmp_top_mv
 print margin_vbc_sink_mv margin_vbc_replica_mv margin_vbc_stack_top_mv

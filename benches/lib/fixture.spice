@@ -11,14 +11,17 @@ Vidd vdd vdd_ip 0
 * Both turn on with the supply and cannot drive their pin outside VSS..VDD, as on the chip.
 * Their turn-on factor is whole from 1.2 V up, well below the lowest supply under ripple (1.57 V),
 * so they deliver their full current through the ripple and the supply step.
+* The ammeters sit before the 0.5 pF, so they carry no displacement current from the ripple
+* edges, whose average a gear run reads about 4% high. Once the pin has settled the capacitor takes
+* no mean current, and the ammeter reads what the pin receives.
 Bin 0 iin_src I = {iin} * min(max(v(vsrc)/1.2, 0), 1) * (1 - exp(-max(v(vdd) - v(iin_src), 0)/0.02))
 Rin iin_src 0 100G
-Cin iin_src 0 0.5p
 Viin iin_src iin 0
+Cin iin 0 0.5p
 Bbias ibias_src 0 I = {ibias} * min(max(v(vsrc)/1.2, 0), 1) * (1 - exp(-max(v(ibias_src), 0)/0.02))
 Rbias ibias_src 0 100G
-Cbias ibias_src 0 0.5p
 Vibias ibias ibias_src 0
+Cbias ibias 0 0.5p
 
 * CHANNEL
 Xdut iin ibias vdd 0 0 spike vdd_ip 0 lif_channel
