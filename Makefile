@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: ci check signoff pending gmid demo cases area clean
+.PHONY: ci check signoff pending gmid demo cases area layout clean
 
 ci: check signoff pending
 
@@ -25,6 +25,10 @@ gmid:
 area:
 	$(PYTHON) -m lif.area cells/lif_bias.spice cells/lif_synapse.spice cells/lif_membrane.spice \
 		cells/lif_comparator.spice cells/lif_refractory.spice
+
+# The layout is a build product of the Tcl script, written to build/layout/.
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lif_channel.tcl
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
