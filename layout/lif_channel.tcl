@@ -313,6 +313,15 @@ proc stack {items top x1 x2} {
     return $buses
 }
 
+proc merge_buses {a b} {
+    dict for {net list} $b {
+        if {$net eq "_bottom"} continue
+        foreach bus $list {dict lappend a $net $bus}
+    }
+    dict set a _bottom [dict get $b _bottom]
+    return $a
+}
+
 # A trunk joins every bus of its net: each bus is stretched in metal1 to x and dropped on a
 # metal2 line at x. ends adds points the trunk must also reach.
 proc trunk {buses net x {ends {}}} {
@@ -427,6 +436,140 @@ trunk_port VBC $span(VBC) top
 trunk_port VDD $span(VDD) top
 trunk_port VSS $span(VSS) top
 
+
+# LIF_SYNAPSE
+# Two rows of four fingers each for the NMOS pair and for the PMOS pair, ABBA over BAAB, so
+# each half is in common centroid and the halves cross. The end dummies are shorted to the
+# drain they share. The self-cascode tops and the PMOS cascodes sit at the right of their rows.
+
+load lif_synapse -force
+
+set nmos [list nfet_01v8 0.75 20 0]
+set pmos [list pfet_01v8 2.3 11.5 -17]
+set nchannel [list \
+    {channel VSS {}} \
+    [list row abba_n [list \
+        [concat $nmos [list {diode_mid VSS copy_mid VSS diode_mid} {IIN IIN IIN IIN} both]] \
+        [list nfet_01v8 1 1 48.325 {diode_mid IIN diode_mid IIN diode_mid IIN diode_mid IIN diode_mid} \
+            {IIN IIN IIN IIN IIN IIN IIN IIN} none]]] \
+    {channel VSS {}} \
+    [list row baab_n [list \
+        [concat $nmos [list {copy_mid VSS diode_mid VSS copy_mid} {IIN IIN IIN IIN} both]] \
+        [list nfet_01v8 1 1 48.325 {copy_mid pgate copy_mid pgate copy_mid pgate copy_mid pgate copy_mid} \
+            {IIN IIN IIN IIN IIN IIN IIN IIN} none]]] \
+    {channel VSS {}} \
+]
+set pchannel [list \
+    {channel VDD {}} \
+    [list row abba_p [list \
+        [concat $pmos [list {diode_drain VDD out_drain VDD diode_drain} {pgate pgate pgate pgate} both]] \
+        [list pfet_01v8 2 1 11.74 {diode_drain pgate diode_drain pgate diode_drain} {VBC VBC VBC VBC} none]]] \
+    {channel VDD {}} \
+    [list row baab_p [list \
+        [concat $pmos [list {out_drain VDD diode_drain VDD out_drain} {pgate pgate pgate pgate} both]] \
+        [list pfet_01v8 2 1 11.74 {out_drain MEM out_drain MEM out_drain} {VBC VBC VBC VBC} none]]] \
+    {channel VDD {}} \
+]
+set buses [stack $nchannel 0 -42.2 53.8]
+set ptop [expr {[dict get $buses _bottom] - 0.6}]
+set buses [merge_buses $buses [stack $pchannel $ptop -42.2 14.7]]
+set bottom [dict get $buses _bottom]
+rect nwell -42.6 [expr {$ptop + 0.1}] 15.1 $bottom
+
+set x 54.6
+foreach net {VSS IIN diode_mid copy_mid pgate} {
+    set span($net) [trunk $buses $net $x]
+    set x [expr {$x + 0.6}]
+}
+set x 15.6
+foreach net {diode_drain out_drain VBC MEM VDD} {
+    set span($net) [trunk $buses $net $x]
+    set x [expr {$x + 0.6}]
+}
+trunk_port IIN $span(IIN) top
+trunk_port MEM $span(MEM) bottom
+trunk_port VBC $span(VBC) top
+trunk_port VDD $span(VDD) bottom
+trunk_port VSS $span(VSS) top
+
+# LIF_MEMBRANE
+# Rows of four 0.5/8 leak units on the ILK line: the diode, the legs of 4, 2 and 1 units, and
+# the leg switches at the right of the row with leg 0. C_m is drawn over the rows as four
+# 14 um squares whose bottom plates merge into one metal3 shield on VSS.
+
+load lif_membrane -force
+
+proc leak_row {name nets ends} {
+    return [list row $name [list [list nfet_01v8 0.5 8 0 $nets {ILK ILK ILK ILK} $ends]]]
+}
+set diode {VSS ILK VSS ILK VSS}
+set items [list \
+    {channel VSS {}} \
+    [leak_row diode_1 $diode both] \
+    {channel VSS {}} \
+    [leak_row diode_2 $diode both] \
+    {channel VSS {}} \
+    [leak_row leg_2 {VSS leg2 VSS leg2 VSS} both] \
+    {channel VSS {}} \
+    [leak_row leg_1 {VSS leg1 VSS ILK VSS} both] \
+    {channel VSS {}} \
+    [list row leg_0 [list \
+        {nfet_01v8 0.5 8 0 {leg0 VSS ILK VSS ILK} {ILK ILK ILK ILK} both} \
+        {nfet_01v8 0.42 1 20.455 {leg0 MEM leg1} {LK0 LK1} none} \
+        {nfet_01v8 0.42 1 23.68 {MEM leg2} {LK2} none}]] \
+    {channel VSS {}} \
+    [leak_row diode_3 $diode both] \
+    {channel VSS {}} \
+    [leak_row diode_4 $diode both] \
+    {channel VSS {}} \
+    [leak_row diode_5 $diode both] \
+    {channel VSS {}} \
+]
+set buses [stack $items 0 -18.2 24.6]
+set bottom [dict get $buses _bottom]
+
+# C_M
+set capx 4.0
+set capy -13.0
+foreach {name dx dy} {cm_1 -8.1 7.7 cm_2 8.1 7.7 cm_3 -8.1 -7.7 cm_4 8.1 -7.7} {
+    lassign [mim $name [expr {$capx + $dx}] [expr {$capy + $dy}] 14] x1 y1 x2 y2
+    set tab [expr {$dy > 0 ? $y1 + 1.0 : $y2 - 1.0}]
+    rect m4 [expr {$x1 + 0.3}] $capy [expr {$x1 + 2.8}] $tab
+}
+rect m3 [expr {$capx - 16.03}] [expr {$capy - 14.9}] [expr {$capx + 16.03}] [expr {$capy + 14.9}]
+set memx 27.4
+rect m4 [expr {$capx - 15.5}] [expr {$capy - 0.25}] [expr {$memx + 0.3}] [expr {$capy + 0.25}]
+via3 $memx $capy
+rect m3 [expr {$memx - 0.19}] [expr {$capy - 0.8}] [expr {$memx + 0.19}] [expr {$capy + 0.2}]
+via2 $memx [expr {$capy - 0.6}]
+rect m3 -19.1 [expr {$capy - 2.3}] [expr {$capx - 16}] [expr {$capy - 1.7}]
+via2 -18.8 [expr {$capy - 2}]
+
+# ILK BYPASS
+set bypassx 25.0
+set bypassy -3.0
+lassign [mim leak_bypass $bypassx $bypassy 5] x1 y1 x2 y2
+rect m3 [expr {$capx + 16}] [expr {$bypassy - 2.7}] [expr {$bypassx - 3.4}] [expr {$bypassy - 1.5}]
+set ilkx 25.0
+rect m4 [expr {$ilkx - 0.25}] -8.3 [expr {$ilkx + 0.25}] [expr {$y1 + 1}]
+via3 $ilkx -8.0
+rect m3 [expr {$ilkx - 0.19}] -8.8 [expr {$ilkx + 0.19}] -7.8
+via2 $ilkx -8.6
+
+set x 25.0
+foreach net {ILK leg0 leg1 leg2 MEM LK0 LK1 LK2} {
+    set ends {}
+    if {$net eq "ILK"} {set ends {-8.6 0.5}}
+    if {$net eq "MEM"} {set ends [list [expr {$capy - 0.6}] [expr {$bottom - 0.5}]]}
+    if {$net in {LK0 LK1 LK2}} {set ends [list [expr {$bottom - 0.5}]]}
+    set span($net) [trunk $buses $net $x $ends]
+    set x [expr {$x + 0.6}]
+}
+set span(VSS) [trunk $buses VSS -18.8 [list [expr {$capy - 2}]]]
+trunk_port MEM $span(MEM) bottom
+trunk_port ILK $span(ILK) top
+foreach net {LK0 LK1 LK2} {trunk_port $net $span($net) bottom}
+trunk_port VSS $span(VSS) top
 
 # OUTPUT
 
