@@ -1,8 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: ci check signoff pending gmid demo cases area layout clean
+.PHONY: ci check signoff pending gmid demo cases area layout layout_png clean
 
 ci: check signoff pending
 
@@ -29,6 +30,10 @@ area:
 # The layout is a build product of the Tcl script, written to build/layout/.
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lif_channel.tcl
+
+# The plot is committed as doc/plots/layout.png, made by this target from the GDS of the layout.
+layout_png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/lif_channel.gds doc/plots/layout.png
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

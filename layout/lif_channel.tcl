@@ -342,6 +342,19 @@ proc trunk {buses net x {ends {}}} {
     return [list $x $y1 $y2]
 }
 
+# A drop takes the lowest bus of a net straight down in metal2 to y, past every row.
+proc drop {buses net x y} {
+    set low {}
+    foreach bus [dict get $buses $net] {
+        if {$low eq "" || [lindex $bus 0] < [lindex $low 0]} {set low $bus}
+    }
+    lassign $low yb bx1 bx2
+    hwire m1 $yb [expr {min($bx1, $x - 0.18)}] [expr {max($bx2, $x + 0.18)}]
+    via1 $x $yb
+    vwire m2 $x $y [expr {$yb + 0.18}]
+    return [list $x $y [expr {$yb + 0.18}]]
+}
+
 # A port label on the lower or upper end of a metal2 trunk.
 proc trunk_port {net span end} {
     lassign $span x y1 y2
@@ -407,15 +420,18 @@ set vdd_top [tcl::mathfunc::max {*}[lmap bus [dict get $buses VDD] {lindex $bus 
 rect nwell -36.6 [expr {$vdd_top + 0.5}] 36.6 $bottom
 
 # TRUNKS AND PORTS
-set span(IBIAS) [trunk $buses IBIAS -37.2]
+set span(IBIAS) [trunk $buses IBIAS -37.2 1.0]
 set span(VDD) [trunk $buses VDD -37.8]
 set span(VSS) [trunk $buses VSS -38.4]
 set x 37.0
-foreach net {th_mirror leak_mirror vbn vbc_stack ITAIL ICMP IREF ITH ILK} {
-    set span($net) [trunk $buses $net $x [expr {$net in {ITAIL ICMP IREF ITH ILK} ? $bottom - 0.5 : {}}]]
+foreach net {th_mirror leak_mirror vbn vbc_stack VBC ITAIL ICMP IREF ITH} {
+    set span($net) [trunk $buses $net $x [expr {$net in {ITAIL ICMP IREF ITH} ? $bottom - 0.5 : {}}]]
     set x [expr {$x + 0.6}]
 }
-set span(VBC) [trunk $buses VBC $x 1.0]
+
+# ILK and VBC leave downwards, above the membrane and beside the synapse.
+set span(ILK) [drop $buses ILK 5.52 [expr {$bottom - 0.5}]]
+set span(VBC) [drop $buses VBC 10.9 [expr {$bottom - 0.5}]]
 
 # VBP BYPASS
 # The top plate leaves on metal4 to a via stack on the IBIAS trunk 1.34 um clear of the MIM
@@ -432,7 +448,7 @@ via2 -37.8 [expr {$capy - 2}]
 
 trunk_port IBIAS $span(IBIAS) top
 foreach net {ITH ITAIL ICMP IREF ILK} {trunk_port $net $span($net) bottom}
-trunk_port VBC $span(VBC) top
+trunk_port VBC $span(VBC) bottom
 trunk_port VDD $span(VDD) top
 trunk_port VSS $span(VSS) top
 
@@ -470,27 +486,29 @@ set pchannel [list \
         [list pfet_01v8 2 1 11.74 {out_drain MEM out_drain MEM out_drain} {VBC VBC VBC VBC} none]]] \
     {channel VDD {}} \
 ]
-set buses [stack $nchannel 0 -42.2 53.8]
-set ptop [expr {[dict get $buses _bottom] - 0.6}]
-set buses [merge_buses $buses [stack $pchannel $ptop -42.2 14.7]]
+set buses [stack $pchannel 0 -42.2 14.7]
+set ptop [dict get $buses _bottom]
+rect nwell -42.6 0 15.1 $ptop
+set buses [merge_buses $buses [stack $nchannel [expr {$ptop - 0.3}] -42.2 53.8]]
 set bottom [dict get $buses _bottom]
-rect nwell -42.6 [expr {$ptop + 0.1}] 15.1 $bottom
 
 set x 54.6
-foreach net {VSS IIN diode_mid copy_mid pgate} {
-    set span($net) [trunk $buses $net $x]
+foreach net {IIN diode_mid copy_mid pgate} {
+    set span($net) [trunk $buses $net $x [expr {$net eq "IIN" ? $bottom - 0.3 : {}}]]
     set x [expr {$x + 0.6}]
 }
 set x 15.6
-foreach net {diode_drain out_drain VBC MEM VDD} {
-    set span($net) [trunk $buses $net $x]
+foreach net {MEM VBC diode_drain out_drain} {
+    set span($net) [trunk $buses $net $x [expr {$net in {MEM VBC} ? 0.3 : {}}]]
     set x [expr {$x + 0.6}]
 }
-trunk_port IIN $span(IIN) top
-trunk_port MEM $span(MEM) bottom
+set span(VDD) [trunk $buses VDD -43.0 0.3]
+set span(VSS) [trunk $buses VSS -43.6 [expr {$bottom - 0.3}]]
+trunk_port IIN $span(IIN) bottom
+trunk_port MEM $span(MEM) top
 trunk_port VBC $span(VBC) top
-trunk_port VDD $span(VDD) bottom
-trunk_port VSS $span(VSS) top
+trunk_port VDD $span(VDD) top
+trunk_port VSS $span(VSS) bottom
 
 # LIF_MEMBRANE
 # Rows of four 0.5/8 leak units on the ILK line: the diode, the legs of 4, 2 and 1 units, and
@@ -559,9 +577,9 @@ via2 $ilkx -8.6
 set x 25.0
 foreach net {ILK leg0 leg1 leg2 MEM LK0 LK1 LK2} {
     set ends {}
-    if {$net eq "ILK"} {set ends {-8.6 0.5}}
-    if {$net eq "MEM"} {set ends [list [expr {$capy - 0.6}] [expr {$bottom - 0.5}]]}
-    if {$net in {LK0 LK1 LK2}} {set ends [list [expr {$bottom - 0.5}]]}
+    if {$net eq "ILK"} {set ends {-8.6 1.9}}
+    if {$net eq "MEM"} {set ends [list [expr {$capy - 0.6}] [expr {$capy - 14.9}]]}
+    if {$net in {LK0 LK1 LK2}} {set ends [list [expr {$capy - 14.9}]]}
     set span($net) [trunk $buses $net $x $ends]
     set x [expr {$x + 0.6}]
 }
@@ -571,7 +589,92 @@ trunk_port ILK $span(ILK) top
 foreach net {LK0 LK1 LK2} {trunk_port $net $span($net) bottom}
 trunk_port VSS $span(VSS) top
 
+# LIF_CHANNEL
+# The synapse runs along the bottom, the membrane sits above its left part and the bias on
+# top. The comparator and the refractory stage go to the right of the membrane, under the
+# bias outputs ITAIL, ICMP, IREF and ITH, and beside the bias; C_TH goes over the bias rows.
+# VDD and VSS run up the left edge in metal2, and inter-block wires cross the gaps in metal3
+# 1.34 um clear of C_m.
+
+load lif_channel -force
+
+proc place_block {cell x y} {
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    load lif_channel
+    set dx [expr {$x - $x1 * 0.005}]
+    set dy [expr {$y - $y1 * 0.005}]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $dx] [um $dy]
+    return [list $dx $dy [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
+}
+
+lassign [place_block lif_synapse 0.5 0.5] sdx sdy swidth sheight
+set gap [expr {$sdy - 0.3 + 0.0}]
+set stop [expr {0.5 + $sheight}]
+lassign [place_block lif_membrane 0.5 [expr {$stop + 4.0}]] mdx mdy mwidth mheight
+set mtop [expr {$stop + 4.0 + $mheight}]
+lassign [place_block lif_bias 0.5 [expr {$mtop + 3.0}]] bdx bdy bwidth bheight
+set top [expr {$mtop + 3.0 + $bheight}]
+
+# SUPPLY RAILS
+set vssx -1.2
+set vddx -0.5
+rect m2 [expr {$vssx - 0.2}] 0 [expr {$vssx + 0.2}] $top
+rect m2 [expr {$vddx - 0.2}] 0 [expr {$vddx + 0.2}] $top
+
+proc jumper {x1 x2 y} {
+    via2 $x1 $y
+    via2 $x2 $y
+    rect m3 [expr {min($x1, $x2) - 0.19}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.19}] [expr {$y + 0.15}]
+}
+
+jumper [expr {$sdx - 43.0}] $vddx [expr {$sdy - 1.0}]
+jumper [expr {$sdx - 43.6}] $vssx [expr {$sdy - 12.0}]
+jumper [expr {$mdx - 18.8}] $vssx [expr {$mdy - 4.0}]
+jumper [expr {$bdx - 37.8}] $vddx [expr {$bdy - 20.0}]
+jumper [expr {$bdx - 38.4}] $vssx [expr {$bdy - 3.0}]
+
+# MEM, VBC AND ILK
+set track [expr {$stop + 0.5}]
+set memx [expr {$mdx + 27.4}]
+vwire m2 [expr {$sdx + 15.6}] [expr {$sdy + 0.3}] [expr {$track + 0.2}]
+vwire m2 $memx [expr {$track - 0.2}] [expr {$stop + 4.0 + 0.2}]
+jumper [expr {$sdx + 15.6}] $memx $track
+
+set track [expr {$stop + 1.2}]
+set vbcx [expr {$bdx + 10.9}]
+vwire m2 [expr {$sdx + 16.2}] [expr {$sdy + 0.3}] [expr {$track + 0.2}]
+vwire m2 $vbcx [expr {$track - 0.2}] [expr {$mtop + 3.2}]
+jumper [expr {$sdx + 16.2}] $vbcx $track
+
+vwire m2 [expr {$mdx + 25.0}] [expr {$mtop - 0.2}] [expr {$mtop + 3.2}]
+
+# LEAK CODE PINS
+set x1 -2.5
+foreach net {LK0 LK1 LK2} k {0 1 2} {
+    set x [expr {$mdx + 28.0 + 0.6 * $k}]
+    set y [expr {$stop + 2.4 + 0.5 * $k}]
+    vwire m2 $x [expr {$y - 0.18}] [expr {$stop + 4.2}]
+    via1 $x $y
+    hwire m1 $y $x1 $x
+    pin_label $net m1 $x1 [expr {$y - 0.13}] [expr {$x1 + 0.5}] [expr {$y + 0.13}]
+}
+
+# CHANNEL PINS
+set x [expr {$sdx + 54.6}]
+pin_label IIN m2 [expr {$x - 0.13}] [expr {$sdy - 0.1}] [expr {$x + 0.13}] 1.0
+set x [expr {$bdx - 37.2}]
+rect m2 [expr {$x - 0.13}] [expr {$top - 1.0}] [expr {$x + 0.13}] $top
+pin_label IBIAS m2 [expr {$x - 0.13}] [expr {$top - 0.5}] [expr {$x + 0.13}] $top
+pin_label VDD m2 [expr {$vddx - 0.2}] [expr {$top - 0.5}] [expr {$vddx + 0.2}] $top
+pin_label VSS m2 [expr {$vssx - 0.2}] [expr {$top - 0.5}] [expr {$vssx + 0.2}] $top
+puts "CHANNEL [expr {$top}] [list $sdx $sdy $mdx $mdy $bdx $bdy]"
+
 # OUTPUT
 
 writeall force
+load lif_channel
+gds write lif_channel.gds
 quit -noprompt
