@@ -3,6 +3,7 @@ set out [file join $root build layout]
 file delete -force $out
 file mkdir $out
 cd $out
+units internal
 snap internal
 
 # SHAPES
@@ -211,9 +212,9 @@ proc place_row {name segments y} {
 }
 
 # stack places rows from the top down, starting at y = top. items holds
-#   {row NAME SEGMENTS} and {channel TAP EXTRA}
-# where TAP is the well tap net of that channel ("" for none) and EXTRA lists more nets to
-# carry. It returns a dict net -> list of {y x1 x2} buses, for the trunks.
+#   {row NAME SEGMENTS}, {channel TAP} and {gap HEIGHT}
+# where TAP is the net of the well or substrate tap along that channel ("" for none). It
+# returns a dict net -> list of {y x1 x2} buses, for the trunks, and the bottom as _bottom.
 proc stack {items top x1 x2} {
     set n [llength $items]
     set y $top
@@ -235,7 +236,7 @@ proc stack {items top x1 x2} {
         }
 
         # CHANNEL
-        lassign $item kind tap extra
+        lassign $item kind tap
         set above [expr {$k > 0 ? [lindex $items [expr {$k - 1}]] : {}}]
         set below [expr {$k + 1 < $n ? [lindex $items [expr {$k + 1}]] : {}}]
         set down {}
@@ -252,7 +253,6 @@ proc stack {items top x1 x2} {
         set bottomnets [lsort -unique $bottomnets]
         set order {}
         foreach net $topnets {if {$net ni $bottomnets} {lappend order $net}}
-        foreach net $extra {if {$net ni $order && $net ni $bottomnets} {lappend order $net}}
         foreach net $topnets {if {$net in $bottomnets} {lappend order $net}}
         foreach net $bottomnets {if {$net ni $order} {lappend order $net}}
         if {$tap ne ""} {
@@ -382,36 +382,36 @@ proc pair_row {name out} {
 }
 
 set items [list \
-    {channel VSS {}} \
+    {channel VSS} \
     [list row vbc_sink [list [list nfet_01v8 0.5 8 -14 {VBC VSS VBC VSS vbn} {vbn vbn vbn vbn} both]]] \
-    {channel VSS {}} \
+    {channel VSS} \
     {gap 0.6} \
-    {channel VDD {}} \
+    {channel VDD} \
     [pair_row th_top th_mirror] \
-    {channel VDD {}} \
+    {channel VDD} \
     [pair_row diode_top IBIAS] \
-    {channel VDD {}} \
+    {channel VDD} \
     [list row leak_feed [list [list pfet_01v8 $pw $pl 0 {leak_mirror "" VDD "" vbn} \
         [list $vbp $vbp $vbp $vbp] both]]] \
-    {channel VDD {}} \
+    {channel VDD} \
     [pair_row diode_bottom IBIAS] \
-    {channel VDD {}} \
+    {channel VDD} \
     [pair_row th_bottom th_mirror] \
-    {channel VDD {}} \
+    {channel VDD} \
     [pair_row tail_top ITAIL] \
-    {channel VDD {}} \
+    {channel VDD} \
     [pair_row tail_bottom ITAIL] \
-    {channel VDD {}} \
+    {channel VDD} \
     [pair_row cmp ICMP] \
-    {channel VDD {}} \
+    {channel VDD} \
     [list row ref_stack [list [list pfet_01v8 $pw $pl 0 {IREF "" VDD "" vbc_stack} \
         [list $vbp $vbp VBC VBC] both]]] \
-    {channel VDD {}} \
+    {channel VDD} \
     [list row cascodes [list \
         [list pfet_01v8 3 1 14 {th_mirror ITH th_mirror ITH th_mirror} {VBC VBC VBC VBC} none] \
         [list pfet_01v8 3 1 19.5 {leak_mirror ILK} {VBC} none] \
         [list pfet_01v8 3 1 24 {vbc_stack VBC vbc_stack VBC} {VBC VBC VBC} none]]] \
-    {channel VDD {}} \
+    {channel VDD} \
 ]
 
 set buses [stack $items 0 -36.2 36.2]
@@ -463,28 +463,28 @@ load lif_synapse -force
 set nmos [list nfet_01v8 0.75 20 0]
 set pmos [list pfet_01v8 2.3 11.5 -17]
 set nchannel [list \
-    {channel VSS {}} \
+    {channel VSS} \
     [list row abba_n [list \
         [concat $nmos [list {diode_mid VSS copy_mid VSS diode_mid} {IIN IIN IIN IIN} both]] \
         [list nfet_01v8 1 1 48.325 {diode_mid IIN diode_mid IIN diode_mid IIN diode_mid IIN diode_mid} \
             {IIN IIN IIN IIN IIN IIN IIN IIN} none]]] \
-    {channel VSS {}} \
+    {channel VSS} \
     [list row baab_n [list \
         [concat $nmos [list {copy_mid VSS diode_mid VSS copy_mid} {IIN IIN IIN IIN} both]] \
         [list nfet_01v8 1 1 48.325 {copy_mid pgate copy_mid pgate copy_mid pgate copy_mid pgate copy_mid} \
             {IIN IIN IIN IIN IIN IIN IIN IIN} none]]] \
-    {channel VSS {}} \
+    {channel VSS} \
 ]
 set pchannel [list \
-    {channel VDD {}} \
+    {channel VDD} \
     [list row abba_p [list \
         [concat $pmos [list {diode_drain VDD out_drain VDD diode_drain} {pgate pgate pgate pgate} both]] \
         [list pfet_01v8 2 1 11.74 {diode_drain pgate diode_drain pgate diode_drain} {VBC VBC VBC VBC} none]]] \
-    {channel VDD {}} \
+    {channel VDD} \
     [list row baab_p [list \
         [concat $pmos [list {out_drain VDD diode_drain VDD out_drain} {pgate pgate pgate pgate} both]] \
         [list pfet_01v8 2 1 11.74 {out_drain MEM out_drain MEM out_drain} {VBC VBC VBC VBC} none]]] \
-    {channel VDD {}} \
+    {channel VDD} \
 ]
 set buses [stack $pchannel 0 -42.2 14.7]
 set ptop [dict get $buses _bottom]
@@ -522,26 +522,26 @@ proc leak_row {name nets ends} {
 }
 set diode {VSS ILK VSS ILK VSS}
 set items [list \
-    {channel VSS {}} \
+    {channel VSS} \
     [leak_row diode_1 $diode both] \
-    {channel VSS {}} \
+    {channel VSS} \
     [leak_row diode_2 $diode both] \
-    {channel VSS {}} \
+    {channel VSS} \
     [leak_row leg_2 {VSS leg2 VSS leg2 VSS} both] \
-    {channel VSS {}} \
+    {channel VSS} \
     [leak_row leg_1 {VSS leg1 VSS ILK VSS} both] \
-    {channel VSS {}} \
+    {channel VSS} \
     [list row leg_0 [list \
         {nfet_01v8 0.5 8 0 {leg0 VSS ILK VSS ILK} {ILK ILK ILK ILK} both} \
         {nfet_01v8 0.42 1 20.455 {leg0 MEM leg1} {LK0 LK1} none} \
         {nfet_01v8 0.42 1 23.68 {MEM leg2} {LK2} none}]] \
-    {channel VSS {}} \
+    {channel VSS} \
     [leak_row diode_3 $diode both] \
-    {channel VSS {}} \
+    {channel VSS} \
     [leak_row diode_4 $diode both] \
-    {channel VSS {}} \
+    {channel VSS} \
     [leak_row diode_5 $diode both] \
-    {channel VSS {}} \
+    {channel VSS} \
 ]
 set buses [stack $items 0 -18.2 24.6]
 set bottom [dict get $buses _bottom]
@@ -611,7 +611,6 @@ proc place_block {cell x y} {
 }
 
 lassign [place_block lif_synapse 0.5 0.5] sdx sdy swidth sheight
-set gap [expr {$sdy - 0.3 + 0.0}]
 set stop [expr {0.5 + $sheight}]
 lassign [place_block lif_membrane 0.5 [expr {$stop + 4.0}]] mdx mdy mwidth mheight
 set mtop [expr {$stop + 4.0 + $mheight}]
@@ -670,11 +669,11 @@ rect m2 [expr {$x - 0.13}] [expr {$top - 1.0}] [expr {$x + 0.13}] $top
 pin_label IBIAS m2 [expr {$x - 0.13}] [expr {$top - 0.5}] [expr {$x + 0.13}] $top
 pin_label VDD m2 [expr {$vddx - 0.2}] [expr {$top - 0.5}] [expr {$vddx + 0.2}] $top
 pin_label VSS m2 [expr {$vssx - 0.2}] [expr {$top - 0.5}] [expr {$vssx + 0.2}] $top
-puts "CHANNEL [expr {$top}] [list $sdx $sdy $mdx $mdy $bdx $bdy]"
 
 # OUTPUT
 
-writeall force
 load lif_channel
+cellname delete (UNNAMED)
+writeall force
 gds write lif_channel.gds
 quit -noprompt

@@ -31,3 +31,32 @@ Each reset pulls about 3.7 fC from VTH through the pair. The 0.5 mV limit per re
 ## VBC branch at 75 nA
 
 At ss_cold the mirror outputs kept less than 100 mV with the 50 nA VBC branch, and ITH settled in 21.8 us. The branch now runs at 75 nA from a 25 nA feed, with narrower cascodes, so every saturated device keeps at least 112 mV at ss_cold and ITH settles in 18.1 us (bias_headroom). The block draws 200 nA besides its outputs, 50 nA more than the architecture's table, which the supply current (0.565 uA at tt) still leaves well inside the budget.
+
+## Layout: taps against the gate contacts
+
+The first bias rows failed Magic's licon.14 and licon.9 + psdm.5a, because the tap strip in each channel sat about 0.01 um from the poly contact heads of the row above. A tap must keep 0.19 um from a poly contact, and a p-tap 0.235 um. The tap now sits 0.40 um from the edge of the row's poly, and an ordinary bus 0.24 um, which also keeps it clear of the via on a gate rail (met1.2).
+
+## Layout: a rerun drew every shape twice
+
+A second run of the script gave thousands of DRC errors in a cell that had been clean. `load lif_bias -force` reads the .mag left by the previous run, so the new shapes and instances were drawn over the old ones. The script now deletes build/layout before it draws.
+
+## Layout: dummy tie across the first gate
+
+The first LVS of lif_bias reported IBIAS, VBC and VDD shorted. The metal1 strip that ties an end dummy's gate to its far contact was drawn towards the row instead of away from it, across the shared contact and onto the gate strip of the first active finger. The strip now runs from the far contact to the dummy's own gate only.
+
+## Layout: MIM top plate tabs
+
+The first C_m tabs failed met4.2 and left the four top plates open in LVS. The generator's metal4 covers only the MIM contact, which starts 0.2 um inside the MIM edge, so a tab ending on the MIM edge stopped 0.195 um short of the plate. The tabs now overlap the plate by 1 um.
+
+## Layout: smaller slips
+
+- The synapse n-well ended 0.09 um above its top tap (diff/tap.10). It now ends at the channel edge, 0.19 um beyond the tap.
+- Two metal3 tracks at a 0.6 um pitch failed met3.2 at their via2 pads, which are 0.33 um tall. The tracks are 0.7 um apart.
+- IBIAS was open at the channel pin, because the trunk stopped at its highest bus, below the block edge where the pin was drawn. The trunk now runs to the edge. The three-block top cell was matched against a scratch netlist of the three blocks to find it.
+- A Tcl procedure named `port` hides Magic's own `port` command, which `port make` needs. The label procedure is called pin_label.
+
+## Layout: wire loads and MIM parasitics in extraction
+
+signoff refuses a schematic with ideal elements, so the blocks were matched against copies without their Cw_ lines. The extracted wiring is larger than those estimates on the long-finger gate lines (ILK 189 fF, pgate 72 fF, IBIAS 308 fF), mostly from the gate contact heads that run the whole finger length.
+
+Magic extracts a lone 14 um MIM square as the device plus 18.0 fF between its own plates, because its metal4-over-metal3 overlap rule also counts the top-plate metal4 above the MIM. The four C_m squares therefore carry about 72 fF from MEM to VSS beside the devices, 4.5% of C_m. This was read from a Magic extraction of one generated square and from the membrane's extracted netlist. It has not been simulated.
