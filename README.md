@@ -56,7 +56,7 @@ make check    # the extractor and area tests (pytest)
 make ci       # the tests, signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-`make demo` simulates the channel at tt and writes doc/plots/mem_spike_tt.png, `make gmid` regenerates the gm/ID tables in doc/gmid/, and `make area` prints the area estimate. `.ci/run` installs what it needs (make and patch from Debian, the Python packages of requirements.txt) and runs `make ci`. Its last full run on a fresh clone, with an empty HOME, took 3 min 24 s on 8 cores and ended SIGNOFF OPEN.
+`make demo` simulates the channel at tt and writes doc/plots/mem_spike_tt.png, `make gmid` regenerates the gm/ID tables in doc/gmid/, and `make area` prints the area estimate. `make layout` draws the layout into build/layout/ with Magic, and `make layout_png` also renders doc/plots/layout.png. doc/layout.md describes the layout, of which the bias, synapse and membrane blocks are drawn so far. `.ci/run` installs what it needs (make and patch from Debian, the Python packages of requirements.txt) and runs `make ci`. Its last full run on a fresh clone, with an empty HOME, took 3 min 24 s on 8 cores and ended SIGNOFF OPEN.
 
 The project needs `signoff`, its sign-off tool, with ngspice and the SKY130 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
@@ -66,7 +66,8 @@ The project needs `signoff`, its sign-off tool, with ngspice and the SKY130 kit 
 |---|---|
 | cells/ | the five blocks and lif_channel, hand-written SPICE |
 | benches/ | channel benches; benches/blocks/ for the block benches, benches/lib/ for the shared fixture |
+| layout/ | the Magic Tcl script that draws the layout, and its plot script |
 | lif/ | the rate and linearity extractor, the gm/ID table generator, the area estimate, the demo plot |
 | signoff/ | lif.limits.toml (locked copy of the limits), lif.toml, pending |
 | tests/ | pytest; tests/cases (own inputs), tests/faults (planted-bug patches) |
-| doc/ | block notes, design notes, design review, gm/ID tables, the Pelgrom note, plots |
+| doc/ | block notes, design notes, design review, layout notes, gm/ID tables, the Pelgrom note, plots |
