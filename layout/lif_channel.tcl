@@ -191,7 +191,7 @@ proc place_dummy {name gen w y xnear side} {
         [expr {$xnear + $sign * 0.165}] [expr {$strip + 0.115}]
 }
 
-proc place_row {name segments y} {
+proc place_row {name segments y side} {
     set k 0
     foreach segment $segments {
         lassign $segment gen w l x nets gates ends
@@ -205,16 +205,17 @@ proc place_row {name segments y} {
         }
         foreach rail [row_rails [list $segment]] {
             lassign $rail net xs x1 x2 strip
-            hwire m1 [expr {$y + $strip}] $x1 $x2 0.115
+            hwire m1 [expr {$side eq "down" ? $y - $strip : $y + $strip}] $x1 $x2 0.115
         }
         incr k
     }
 }
 
 # stack places rows from the top down, starting at y = top. items holds
-#   {row NAME SEGMENTS}, {channel TAP} and {gap HEIGHT}
-# where TAP is the net of the well or substrate tap along that channel ("" for none). It
-# returns a dict net -> list of {y x1 x2} buses, for the trunks, and the bottom as _bottom.
+#   {row NAME SEGMENTS ?down?}, {channel TAP} and {gap HEIGHT}
+# where down takes the row's gate rails along its lower gate contacts into the channel below,
+# and TAP is the net of the well or substrate tap along a channel ("" for none). It returns a
+# dict net -> list of {y x1 x2} buses, for the trunks, and the bottom as _bottom.
 proc stack {items top x1 x2} {
     set n [llength $items]
     set y $top
@@ -226,10 +227,10 @@ proc stack {items top x1 x2} {
             continue
         }
         if {[lindex $item 0] eq "row"} {
-            lassign $item kind name segments
+            lassign $item kind name segments side
             set half [row_half_height $segments]
             set y [expr {$y - $half}]
-            place_row $name $segments $y
+            place_row $name $segments $y $side
             set rowy($k) $y
             set y [expr {$y - $half}]
             continue
@@ -241,13 +242,19 @@ proc stack {items top x1 x2} {
         set below [expr {$k + 1 < $n ? [lindex $items [expr {$k + 1}]] : {}}]
         set down {}
         set up {}
-        if {[lindex $above 0] eq "row"} {set down [row_pins [lindex $above 2]]}
-        if {[lindex $below 0] eq "row"} {set up [row_rails [lindex $below 2]]}
+        set downrails {}
+        if {[lindex $above 0] eq "row"} {
+            set down [row_pins [lindex $above 2]]
+            if {[lindex $above 3] eq "down"} {set downrails [row_rails [lindex $above 2]]}
+        }
+        if {[lindex $below 0] eq "row" && [lindex $below 3] ne "down"} {
+            set up [row_rails [lindex $below 2]]
+        }
 
         # Buses fed from above come first, then the shared ones, then those fed from below.
         set topnets {}
         set bottomnets {}
-        foreach pin $down {lappend topnets [lindex $pin 0]}
+        foreach pin [concat $down $downrails] {lappend topnets [lindex $pin 0]}
         foreach rail $up {lappend bottomnets [lindex $rail 0]}
         set topnets [lsort -unique $topnets]
         set bottomnets [lsort -unique $bottomnets]
@@ -276,6 +283,15 @@ proc stack {items top x1 x2} {
                 if {$pnet ne $net} continue
                 via1 $px $rowy($rowabove)
                 vwire m2 $px [expr {$yb - 0.18}] [expr {$rowy($rowabove) + 0.18}]
+                via1 $px $yb
+                lappend xs $px
+            }
+            foreach rail $downrails {
+                lassign $rail rnet px x1 x2 strip
+                if {$rnet ne $net} continue
+                set ys [expr {$rowy($rowabove) - $strip}]
+                via1 $px $ys
+                vwire m2 $px [expr {$yb - 0.18}] [expr {$ys + 0.18}]
                 via1 $px $yb
                 lappend xs $px
             }
@@ -467,7 +483,7 @@ set nchannel [list \
     [list row abba_n [list \
         [concat $nmos [list {diode_mid VSS copy_mid VSS diode_mid} {IIN IIN IIN IIN} both]] \
         [list nfet_01v8 1 1 48.325 {diode_mid IIN diode_mid IIN diode_mid IIN diode_mid IIN diode_mid} \
-            {IIN IIN IIN IIN IIN IIN IIN IIN} none]]] \
+            {IIN IIN IIN IIN IIN IIN IIN IIN} none]] down] \
     {channel VSS} \
     [list row baab_n [list \
         [concat $nmos [list {copy_mid VSS diode_mid VSS copy_mid} {IIN IIN IIN IIN} both]] \
@@ -479,7 +495,7 @@ set pchannel [list \
     {channel VDD} \
     [list row abba_p [list \
         [concat $pmos [list {diode_drain VDD out_drain VDD diode_drain} {pgate pgate pgate pgate} both]] \
-        [list pfet_01v8 2 1 11.74 {diode_drain pgate diode_drain pgate diode_drain} {VBC VBC VBC VBC} none]]] \
+        [list pfet_01v8 2 1 11.74 {diode_drain pgate diode_drain pgate diode_drain} {VBC VBC VBC VBC} none]] down] \
     {channel VDD} \
     [list row baab_p [list \
         [concat $pmos [list {out_drain VDD diode_drain VDD out_drain} {pgate pgate pgate pgate} both]] \

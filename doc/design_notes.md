@@ -57,6 +57,6 @@ The first C_m tabs failed met4.2 and left the four top plates open in LVS. The g
 
 ## Layout: wire loads and MIM parasitics in extraction
 
-signoff refuses a schematic with ideal elements, so the blocks were matched against copies without their Cw_ lines. The extracted wiring is larger than those estimates on the long-finger gate lines (ILK 189 fF, pgate 72 fF, IBIAS 308 fF), mostly from the gate contact heads that run the whole finger length.
+signoff refuses a schematic with ideal elements, so the blocks were matched against copies without their Cw_ lines. The extracted wiring is larger than those estimates on the long-finger gate lines (ILK 189 fF, pgate 65 fF, IBIAS 308 fF), mostly from the gate contact heads that run the whole finger length.
 
 Magic extracts a lone 14 um MIM square as the device plus 18.0 fF between its own plates, because its metal4-over-metal3 overlap rule also counts the top-plate metal4 above the MIM. The four C_m squares therefore carry about 72 fF from MEM to VSS beside the devices, 4.5% of C_m. This was read from a Magic extraction of one generated square and from the membrane's extracted netlist. It has not been simulated.

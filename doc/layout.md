@@ -24,9 +24,9 @@ Sizes are the bounding boxes of the block cells in build/layout, read in Magic.
 | Block | Size (um) | Area (um2) | Contents |
 |---|---|---|---|
 | lif_bias | 80.6 x 40.2 | 3242 | nine rows of 0.42/17 PMOS pairs, the VBC sink row, the cascode row, VBP bypass MIM |
-| lif_synapse | 100.4 x 21.8 | 2188 | two PMOS rows with their cascodes, two NMOS rows with the self-cascode tops |
+| lif_synapse | 100.4 x 20.9 | 2100 | two PMOS rows with their cascodes, two NMOS rows with the self-cascode tops |
 | lif_membrane | 48.5 x 30.2 | 1462 | eight rows of leak units with the leg switches, C_m over them, ILK bypass MIM |
-| lif_channel, first cut | 103.4 x 99.7 | 10305 | the three blocks, the supply rails and a free slot for the comparator and refractory |
+| lif_channel, first cut | 103.4 x 98.8 | 10214 | the three blocks, the supply rails and a free slot for the comparator and refractory |
 
 ### lif_bias
 
@@ -49,7 +49,7 @@ The diode and ITH units are in common centroid about row 3 in both directions, a
 
 ### lif_synapse
 
-The PMOS rows are on top in one n-well and the NMOS rows below them. Each pair is drawn as ABBA over BAAB in two rows of four fingers, so each half is in common centroid and the halves cross. The rows are separate diffusions with their own end dummies, which are shorted to the drain they share. The self-cascode tops and the PMOS cascodes sit at the right end of their rows. The gate buses (pgate and IIN) run in the channels above each row, and the pgate trunk joins them at the right.
+The PMOS rows are on top in one n-well and the NMOS rows below them. Each pair is drawn as ABBA over BAAB in two rows of four fingers, so each half is in common centroid and the halves cross. The rows are separate diffusions with their own end dummies, which are shorted to the drain they share. The self-cascode tops and the PMOS cascodes sit at the right end of their rows. The gate line of each pair (pgate, IIN) runs in the channel between its two rows: the upper row's rail runs along its lower gate contacts and the lower row's along its upper ones, and both drop onto one bus in the middle.
 
 ### lif_membrane
 
@@ -61,17 +61,17 @@ Coordinates are in um in lif_channel, with the origin at the lower left of the b
 
 | Part | x | y |
 |---|---|---|
-| lif_synapse | 0.5 to 100.9 | 0.5 to 22.3 |
-| lif_membrane | 0.5 to 49.0 | 26.3 to 56.5 |
-| lif_bias | 0.5 to 81.1 | 59.5 to 99.7 |
-| free for the comparator and refractory | 51 to 100.9 | 26.3 to 59.5 |
-| free beside the bias | 81.5 to 100.9 | 59.5 to 99.7 |
+| lif_synapse | 0.5 to 100.9 | 0.5 to 21.4 |
+| lif_membrane | 0.5 to 49.0 | 25.4 to 55.6 |
+| lif_bias | 0.5 to 81.1 | 58.6 to 98.8 |
+| free for the comparator and refractory | 51 to 100.9 | 25.4 to 58.6 |
+| free beside the bias | 81.5 to 100.9 | 58.6 to 98.8 |
 
 The comparator and the refractory stage go into the free slot right of the membrane.
 
-- ITAIL, ICMP, IREF and ITH leave the bias bottom edge at x = 79.1, 79.7, 80.3 and 80.9 (y = 59.5), straight above the slot.
-- MEM runs in metal3 at y = 22.8 from the synapse output (x = 59.9) to the membrane trunk (x = 47.0). The comparator and the reset device can tap it below the slot.
-- VBC runs down at x = 50.0 between the membrane and the slot, and crosses to the synapse at y = 23.5.
+- ITAIL, ICMP, IREF and ITH leave the bias bottom edge at x = 79.1, 79.7, 80.3 and 80.9 (y = 58.6), straight above the slot.
+- MEM runs in metal3 at y = 21.9 from the synapse output (x = 59.9) to the membrane trunk (x = 47.0). The comparator and the reset device can tap it below the slot.
+- VBC runs down at x = 50.0 between the membrane and the slot, and crosses to the synapse at y = 22.6.
 - C_TH can go over the bias rows, whose metal3 and metal4 are free from x = 15 to 81. There it sits next to the slot, which keeps VTH short.
 
 ## Checks
@@ -84,7 +84,7 @@ Each block was checked with a scratch configuration of kind analog that lists th
 | lif_bias | `signoff run CONFIG --only drc,lvs` | DRC pass (Magic full rules and the KLayout deck), LVS pass | 6 s |
 | lif_synapse | as above | DRC pass, LVS pass | 5 s |
 | lif_membrane | as above | DRC pass, LVS pass | 7 s |
-| lif_channel | `signoff run CONFIG --only drc` | DRC pass | 9 s |
+| lif_channel | `signoff run CONFIG --only drc` | DRC pass | 8 s |
 | lif_channel wiring | `signoff extract CONFIG lif_channel` | match against a scratch netlist of the three blocks alone | 3 s |
 | extraction | `signoff extract CONFIG CELL` | 1 to 3 s per block | |
 
@@ -99,7 +99,7 @@ Magic's capacitance (parasitics "c") from `signoff extract` of the three-block t
 | MEM | 97 | 20 |
 | VBC | 72 | 5 |
 | ILK | 189 | 5 |
-| pgate | 72 | 3 |
+| pgate | 65 | 3 |
 | ICMP (bias part) | 10 | 3 |
 | ITH (bias part) | 9 | 5 |
 | ITAIL (bias part) | 19 | 3 |
