@@ -39,7 +39,7 @@ Cload spike 0 20f
 * MEM ABOVE VTH
 Bover over 0 V = v(mem) - v(ith)
 
-.save all @m.xrefractory.xnreset.msky130_fd_pr__nfet_01v8[id]
+.save v(vdd) v(spike) v(mem) v(ith) v(fire) v(over) i(vidd) @m.xrefractory.xnreset.msky130_fd_pr__nfet_01v8[id]
 * Gear integration: with the trapezoidal rule the current in Vidd rings from step to step.
 .option method=gear
 .tran 0.1n {tstop} 0 1n uic
@@ -114,6 +114,8 @@ let seen_low = 0
 let opened = 0
 let opened_events = 0
 let swing_min_pct = 100
+let width_min = 1
+let width_max = 0
 while index < count
   let x = share[index]
   let previous = share[index - 1]
@@ -175,6 +177,12 @@ while index < count
                 let pending = 1
               end
             end
+            if width lt width_min
+              let width_min = width
+            end
+            if width gt width_max
+              let width_max = width
+            end
           end
         end
         let lowest = x
@@ -199,6 +207,9 @@ echo "spikes = $&spikes"
 echo "malformed = $&malformed"
 echo "swing_min_pct = $&swing_min_pct"
 echo "opened = $&opened_events"
-wrdata refractory.txt i(vidd) v(spike) v(vdd) v(mem) v(ith) v(fire) v(xrefractory.timing) v(xcomparator.first) v(icmp) v(xrefractory.spike_b) v(iref)
+let width_min_us = width_min * 1e6
+let width_max_us = width_max * 1e6
+echo "width_min_us = $&width_min_us"
+echo "width_max_us = $&width_max_us"
 .endc
 .end
