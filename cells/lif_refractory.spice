@@ -3,8 +3,11 @@
 * FIRE INPUT
 * The pull-down of fire_b goes through a copy of the IREF diode, so FIRE cannot set the latch
 * until the timer is biased. A FIRE that comes earlier waits, and gives a whole pulse once IREF flows.
+* The enable is kept narrow. When FIRE turns on, fire_b shares its charge with the enable's drain,
+* and a wide enable took fire_b low enough to set the latch with no IREF. On the fire_b side
+* instead, its drain swung rail to rail and kicked the IREF line.
 XNFIREB fire_b FIRE fire_en VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum
-XNENABLE fire_en IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; a few uA once IREF is up, pA without it
+XNENABLE fire_en IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; about 1 uA once IREF is up, pA without it
 XPFIREB fire_b FIRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; twice the NMOS width
 XNFIREBUF fire_buf fire_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum
 XPFIREBUF fire_buf fire_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; twice the NMOS width

@@ -94,16 +94,54 @@ def power(folder, args):
     print(f"malformed = {spikes.malformed(events)}")
 
 
+def powerup(folder, args):
+    widths_all = []
+    events_all = malformed_all = false_all = 0
+    for case, stop in zip(args.cases, args.stop):
+        path = folder / f"powerup_{case}.txt"
+        trace = spikes.read_trace(path, SPIKE_COLUMNS)
+        spikes.check_span(trace["time"], stop, path)
+        events = spikes.find_events(trace["time"], trace["v(spike)"], trace["v(vdd)"], args.supply,
+                                    ready_share=args.ready)
+        # A pulse cut short by the end of the run is not judged. One that has been high for longer
+        # than the widest legal spike is stuck, and stays in as a malformed event.
+        if events and events[-1].fall is None and events[-1].rise > trace["time"][-1] - spikes.MAX_WIDTH:
+            events.pop()
+        widths = [event.width for event in events if event.width is not None]
+        bad = spikes.malformed(events)
+        print(f"{case}_events = {len(events)}")
+        print(f"{case}_malformed = {bad}")
+        if widths:
+            _print(f"{case}_narrowest_us", min(widths), 1e6)
+            _print(f"{case}_widest_us", max(widths), 1e6)
+        events_all += len(events)
+        malformed_all += bad
+        widths_all += widths
+        if case in args.quiet:
+            false_all += len(events)
+
+    print(f"events = {events_all}")
+    print(f"malformed = {malformed_all}")
+    print(f"false_events = {false_all}")
+    if widths_all:
+        _print("narrowest_us", min(widths_all), 1e6)
+        _print("widest_us", max(widths_all), 1e6)
+
+
 def _times(text):
     return [float(value) * 1e-6 for value in text.split(",")]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lif.post")
-    parser.add_argument("bench", choices=["spike", "rate", "transfer", "ripple", "vstep", "nofire", "power"])
+    parser.add_argument("bench", choices=["spike", "rate", "transfer", "ripple", "vstep", "nofire", "power", "powerup"])
     parser.add_argument("--stop-us", required=True, help="simulated time of each run, us (a list for transfer)")
     parser.add_argument("--after-us", default="0", help="rates and means only after this time, us")
     parser.add_argument("--currents", default="", help="transfer inputs, nA")
+    parser.add_argument("--cases", default="", help="powerup: runs, each read from powerup_CASE.txt")
+    parser.add_argument("--quiet", default="", help="powerup: cases in which any event is a false one")
+    parser.add_argument("--ready", type=float, default=spikes.SUPPLY_READY,
+                        help="count events once VDD has reached this share of the supply")
     parser.add_argument("--step-us", default="0", help="vstep: time of the supply step, us")
     parser.add_argument("--settle-us", default="0", help="vstep: settling after the step, us")
     parser.add_argument("--supply", type=float, default=os.environ.get("SIGNOFF_VDD"),
@@ -125,6 +163,17 @@ def main(argv=None):
         args.after = args.after * count if len(args.after) == 1 else args.after
         if len(args.stop) != count or len(args.after) != count:
             parser.error("give one stop and one after time, or one for each current")
+    elif args.bench == "powerup":
+        args.cases = [case for case in args.cases.split(",") if case]
+        count = len(args.cases)
+        if not count:
+            parser.error("powerup needs --cases")
+        args.quiet = [case for case in args.quiet.split(",") if case]
+        if not set(args.quiet) <= set(args.cases):
+            parser.error("every --quiet case must be one of --cases")
+        args.stop = args.stop * count if len(args.stop) == 1 else args.stop
+        if len(args.stop) != count:
+            parser.error("give one stop time, or one for each case")
     else:
         args.stop, args.after = args.stop[0], args.after[0]
 

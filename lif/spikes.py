@@ -89,17 +89,17 @@ def _crossing(time, value, index, level):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def supply_ready_time(time, vdd, supply=None):
+def supply_ready_time(time, vdd, supply=None, share=SUPPLY_READY):
     final = vdd[-1] if supply is None else supply
-    ready = np.nonzero(vdd >= SUPPLY_READY * final)[0]
+    ready = np.nonzero(vdd >= share * final)[0]
     if final <= 0 or ready.size == 0:
         raise TraceError("supply never came up")
     return time[ready[0]]
 
 
-def find_events(time, spike, vdd, supply=None):
+def find_events(time, spike, vdd, supply=None, ready_share=SUPPLY_READY):
     """Every excursion of SPIKE above 20% of VDD once the supply is up (90% of supply, or of its last value)."""
-    ready = supply_ready_time(time, vdd, supply)
+    ready = supply_ready_time(time, vdd, supply, ready_share)
     keep = time >= ready
     time, share = time[keep], spike[keep] / vdd[keep]
 
