@@ -179,3 +179,79 @@ def test_post_needs_a_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit):
         post.main(["rate", "--stop-us", "320"])
+
+
+# POWER-UP STEP
+
+def powerup_post(folder, cases, *args, stop="40"):
+    for name, source in cases.items():
+        shutil.copy(CASES / source, folder / f"powerup_{name}.txt")
+    return run_post(folder, "powerup", "--cases", ",".join(cases), "--stop-us", stop, *args)
+
+
+def test_powerup_widths_from_half_supply(tmp_path):
+    result = powerup_post(tmp_path, {"fast": "powerup_spikes.txt"}, "--ready", "0.5")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["fast_events"] == 3 and values["events"] == 3
+    assert values["malformed"] == 0 and values["false_events"] == 0
+    assert values["narrowest_us"] == pytest.approx(0.182, rel=0.01)
+    assert values["widest_us"] == pytest.approx(0.222, rel=0.01)
+
+
+def test_powerup_default_ready_misses_the_ramp(tmp_path):
+    result = powerup_post(tmp_path, {"fast": "powerup_spikes.txt"})
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["events"] == 2
+
+
+def test_powerup_quiet_cases_count_false_events(tmp_path):
+    cases = {"fast": "powerup_spikes.txt", "slow": "powerup_stuck.txt"}
+    result = powerup_post(tmp_path, cases, "--ready", "0.5", "--quiet", "fast")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["false_events"] == 3
+    assert values["slow_events"] == 2 and values["events"] == 5
+
+
+def test_powerup_swapped_edges_are_malformed(tmp_path):
+    trace = spikes.read_trace(CASES / "powerup_spikes.txt", COLUMNS)
+    rows = zip(trace["time"], trace["v(vdd)"] - trace["v(spike)"], trace["v(vdd)"])
+    text = "time v(spike) v(vdd)\n" + "".join(f"{t:.9e} {s:.9e} {v:.9e}\n" for t, s, v in rows)
+    (tmp_path / "powerup_fast.txt").write_text(text)
+    result = run_post(tmp_path, "powerup", "--cases", "fast", "--stop-us", "40", "--ready", "0.5")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["events"] == 4 and values["malformed"] == 4
+
+
+def test_powerup_stuck_high_is_malformed_and_a_cut_pulse_is_not_judged(tmp_path):
+    cases = {"stuck": "powerup_stuck.txt", "cut": "powerup_cut.txt"}
+    result = powerup_post(tmp_path, cases, "--ready", "0.5")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["stuck_events"] == 2 and values["stuck_malformed"] == 1
+    assert values["cut_events"] == 1 and values["cut_malformed"] == 0
+
+
+def test_powerup_lone_edge_is_malformed(tmp_path):
+    result = powerup_post(tmp_path, {"edge": "powerup_edge.txt"}, "--ready", "0.5", stop="320")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["edge_events"] == 1 and values["malformed"] == 1
+
+
+@pytest.mark.parametrize("case", ["empty.txt", "truncated.txt", "garbled.txt", "cut_short.txt", None])
+def test_powerup_damaged_output_fails(tmp_path, case):
+    if case:
+        shutil.copy(CASES / case, tmp_path / "powerup_fast.txt")
+    result = run_post(tmp_path, "powerup", "--cases", "fast", "--stop-us", "320")
+    assert result.returncode != 0
+    assert "malformed" not in result.stdout
+
+
+def test_powerup_needs_its_cases(tmp_path):
+    with pytest.raises(SystemExit):
+        post.main(["powerup", "--stop-us", "40", "--dir", str(tmp_path)])
+    with pytest.raises(SystemExit):
+        post.main(["powerup", "--cases", "fast", "--quiet", "slow", "--stop-us", "40", "--dir", str(tmp_path)])

@@ -77,6 +77,15 @@ def main():
     regular = [100e-6 + period * index for index in range(8)]
     write("train_settling.txt", pulse_train(settling + regular, [width] * 10, [1.0] * 10, stop))
 
+    # power-up: a spike during the ramp at 70% of VDD, then spikes of 180 and 220 ns
+    write("powerup_spikes.txt", pulse_train([7e-6, 20e-6, 30e-6], [180e-9, 180e-9, 220e-9], [1.0] * 3, 40e-6))
+
+    # power-up: a spike, then SPIKE stuck high from 25 us to the end of the run
+    write("powerup_stuck.txt", pulse_train([20e-6, 25e-6], [180e-9, None], [1.0] * 2, 40e-6))
+
+    # power-up: a spike, then one cut short by the end of the run
+    write("powerup_cut.txt", pulse_train([20e-6, 39.5e-6], [180e-9, None], [1.0] * 2, 40e-6))
+
     # 40 ns pulses every 100 us at 0.5 nA, with the membrane near 20 mV
     short = [200e-6 + 100e-6 * index for index in range(48)]
     write("short_pulses.txt", pulse_train(short, [40e-9] * 48, [1.0] * 48, 5e-3),
