@@ -116,9 +116,10 @@ def powerup(folder, args):
             _print(f"{case}_widest_us", max(widths), 1e6)
         events_all += len(events)
         malformed_all += bad
-        widths_all += widths
         if case in args.quiet:
             false_all += len(events)
+        else:
+            widths_all += widths
 
     print(f"events = {events_all}")
     print(f"malformed = {malformed_all}")

@@ -212,6 +212,9 @@ def test_powerup_quiet_cases_count_false_events(tmp_path):
     values = figures(result.stdout)
     assert values["false_events"] == 3
     assert values["slow_events"] == 2 and values["events"] == 5
+    # the widths of a quiet case stay out of the totals
+    assert values["fast_widest_us"] == pytest.approx(0.222, rel=0.01)
+    assert values["widest_us"] == pytest.approx(0.182, rel=0.01)
 
 
 def test_powerup_swapped_edges_are_malformed(tmp_path):
