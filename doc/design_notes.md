@@ -31,3 +31,27 @@ Each reset pulls about 3.7 fC from VTH through the pair. The 0.5 mV limit per re
 ## VBC branch at 75 nA
 
 At ss_cold the mirror outputs kept less than 100 mV with the 50 nA VBC branch, and ITH settled in 21.8 us. The branch now runs at 75 nA from a 25 nA feed, with narrower cascodes, so every saturated device keeps at least 112 mV at ss_cold and ITH settles in 18.1 us (bias_headroom). The block draws 200 nA besides its outputs, 50 nA more than the architecture's table, which the supply current (0.565 uA at tt) still leaves well inside the budget.
+
+## Refractory latch set at power-up
+
+In the first cut the set PMOS of the refractory (2/0.15, its gate near VDD/2 while VDD was below the thresholds) outdrove the keeper, so the timing node rose with VDD and SPIKE followed the supply from about 0.3 V until IREF arrived (spike bench, ff_hot, 10 us ramp). We rebuilt the block as an armed one-shot whose latch is set and held only through a copy of the IREF diode. With no IREF the latch has no pull-down and cannot power up set. A version whose hold did not go through the IREF copy powered up set after a 1 ms ramp at ff_hot with the bias sink off, because the timing node then tracked VDD and the latch, bistable at low supply, fell the wrong way.
+
+## Discharge mirror kicked by its own switching
+
+Switching the four discharge units on and off, at their drains or at their sources, moved their channel charge onto the IREF line (40 to 80 mV) and onto the timing node. The discharge current then started at about twice its value and t_ref depended on the line capacitance, from 30 to 400 ns between unit sizes (one-shot scratch runs, tt). The units now conduct all the time and their 100 nA is steered to VDD between pulses, which costs 100 nA of supply current (power bench, tt: 0.671 uA against 0.565 uA).
+
+## Charge sharing through the IREF enable
+
+With a wide IREF enable below the FIRE switch, fire_b shared its charge with the enable's drain when FIRE rose and fell far enough to set the latch with no IREF. A comparator blip then gave a 5 us pulse (power-up scratch run, ss_cold, 1 us ramp at 200 nA). With the enable above the switch, its drain swung rail to rail and kicked the IREF line, which lengthened t_ref by 7%. The enable now sits at the bottom of the latch stack, 4 um wide.
+
+## First spike after a fast ramp
+
+At 200 nA the first spike after a 1 us ramp comes while IREF is still settling. With discharge units of 0.42/16 the larger gate area slowed the IREF line and the first spike read 0.287 us at tt and 0.319 us at ff_hot. With 0.42/8 it reads 0.211 and 0.224 us (powerup bench). The smaller units cost matching (6.6% sigma of t_ref in a 30-sample mismatch run at tt).
+
+## Premature expiry at large time steps
+
+The timer trips on a slow ramp, and with a 50 ns largest step the latch sometimes flips in one step before the timing node reaches the trip point. At ff_hot 2 of 9 spikes read 162 and 177 ns instead of 192.7 ns (scratch run of the spike bench, 250 us). A 5 ns step removes it. The refractory and power-up benches run with 1 ns and 2 ns steps. The channel benches still use 50 ns, which moves the rate at 20 nA by 0.1%.
+
+## A one-shot can lock the channel
+
+A one-shot that re-arms only when FIRE falls never fires again if FIRE stays high after a pulse, and MEM then runs up under a FIRE that never falls. FIRE now also holds MEM at VSS through a second reset NMOS while the timer is empty. At a crossing the timer is armed and that path is off.
