@@ -52,7 +52,9 @@ XPARM armed expired VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 * LATCH
 * qb is pulled low to set and to hold, always through a copy of the IREF diode. Without IREF it has
 * no pull-down at all, so the latch cannot power up set or be set by an early FIRE, whatever the
-* ramp. A FIRE that comes before IREF waits, and gives a whole pulse once IREF flows.
+* ramp. A FIRE that comes before IREF waits, and gives a whole pulse once IREF flows. Note that a
+* bias sink that is off still leaks 0.2 to 0.3 V onto the IREF line at ff_hot, and a FIRE held high
+* for microseconds then sets the latch.
 XPCLEAR qb armed VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; clears the latch once the timer expires
 XPSET latch_mid fire_buf VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; holds qb high while idle
 XPHOLD qb q latch_mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; series with the above
