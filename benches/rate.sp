@@ -4,7 +4,7 @@ LIF channel rate at 20 nA
 .include $ROOT/cells/lif_channel.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .save v(spike) v(vdd) i(viin) i(vibias)
-.tran 5n 400u 0 50n uic
+.tran 5n 400u 0 20n uic
 
 .control
 set wr_singlescale

@@ -11,7 +11,7 @@ set wr_vecnames
 
 * CLEAN
 * The square wave is held off past the end of this run, so it sets no breakpoints.
-tran 5n 450u 0 50n uic
+tran 5n 450u 0 20n uic
 wrdata clean.txt v(spike) v(vdd)
 meas tran iin_clean avg i(viin) from=200u to=450u
 meas tran ibias_clean avg i(vibias) from=200u to=450u
@@ -25,7 +25,7 @@ echo "ibias_clean_na = $&ibias_clean_na"
 alterparam rip=100m
 alterparam rip_delay=120u
 reset
-tran 1n 450u 0 50n uic
+tran 1n 450u 0 20n uic
 wrdata ripple.txt v(spike) v(vdd)
 meas tran iin_ripple avg i(viin) from=200u to=450u
 meas tran ibias_ripple avg i(vibias) from=200u to=450u

@@ -4,7 +4,7 @@ LIF channel power-up and spike swing at 20 nA
 .include $ROOT/cells/lif_channel.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .save v(spike) v(vdd) v(xdut.mem) i(viin) i(vibias)
-.tran 5n 500u 0 50n uic
+.tran 5n 500u 0 20n uic
 
 .control
 set wr_singlescale
