@@ -23,21 +23,27 @@ XPTH4S th_s4 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.12
 XPTH4D th_mirror IBIAS th_s4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit drain half
 XPTHC ITH VBC th_mirror VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; cascode 8.3 nA/um, gm/ID 18, matches the replica
 
-* ITAIL, 4 UNITS
-XPTAIL1S tail_s1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit, gm/ID 7.7; ratio 4 to the diode
+* ITAIL, 8 UNITS
+XPTAIL1S tail_s1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit, gm/ID 7.7; ratio 8 to the diode
 XPTAIL1D ITAIL IBIAS tail_s1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit drain half
-XPTAIL2S tail_s2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit, gm/ID 7.7; ratio 4 to the diode
+XPTAIL2S tail_s2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit, gm/ID 7.7; ratio 8 to the diode
 XPTAIL2D ITAIL IBIAS tail_s2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit drain half
-XPTAIL3S tail_s3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit, gm/ID 7.7; ratio 4 to the diode
+XPTAIL3S tail_s3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit, gm/ID 7.7; ratio 8 to the diode
 XPTAIL3D ITAIL IBIAS tail_s3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit drain half
-XPTAIL4S tail_s4 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit, gm/ID 7.7; ratio 4 to the diode
+XPTAIL4S tail_s4 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit, gm/ID 7.7; ratio 8 to the diode
 XPTAIL4D ITAIL IBIAS tail_s4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit drain half
+XPTAIL5S tail_s5 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit, gm/ID 7.7; ratio 8 to the diode
+XPTAIL5D ITAIL IBIAS tail_s5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit drain half
+XPTAIL6S tail_s6 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit, gm/ID 7.7; ratio 8 to the diode
+XPTAIL6D ITAIL IBIAS tail_s6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit drain half
+XPTAIL7S tail_s7 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit, gm/ID 7.7; ratio 8 to the diode
+XPTAIL7D ITAIL IBIAS tail_s7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit drain half
+XPTAIL8S tail_s8 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit, gm/ID 7.7; ratio 8 to the diode
+XPTAIL8D ITAIL IBIAS tail_s8 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit drain half
 
-* ICMP, 2 UNITS
-XPCMP1S cmp_s1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit, gm/ID 7.7; ratio 2 to the diode
+* ICMP, 1 UNIT
+XPCMP1S cmp_s1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit, gm/ID 7.7; ratio 1 to the diode
 XPCMP1D ICMP IBIAS cmp_s1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit drain half
-XPCMP2S cmp_s2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit, gm/ID 7.7; ratio 2 to the diode
-XPCMP2D ICMP IBIAS cmp_s2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit drain half
 
 * IREF, 1 UNIT
 * Not cascoded, so it flows as soon as VBP is up and the refractory timer is biased before VBC
@@ -84,8 +90,11 @@ Cw_tail_s1 tail_s1 VSS 1f  ; estimated wire load
 Cw_tail_s2 tail_s2 VSS 1f  ; estimated wire load
 Cw_tail_s3 tail_s3 VSS 1f  ; estimated wire load
 Cw_tail_s4 tail_s4 VSS 1f  ; estimated wire load
+Cw_tail_s5 tail_s5 VSS 1f  ; estimated wire load
+Cw_tail_s6 tail_s6 VSS 1f  ; estimated wire load
+Cw_tail_s7 tail_s7 VSS 1f  ; estimated wire load
+Cw_tail_s8 tail_s8 VSS 1f  ; estimated wire load
 Cw_cmp_s1 cmp_s1 VSS 1f  ; estimated wire load
-Cw_cmp_s2 cmp_s2 VSS 1f  ; estimated wire load
 Cw_ref_s1 ref_s1 VSS 1f  ; estimated wire load
 Cw_leak_s1 leak_s1 VSS 1f  ; estimated wire load
 Cw_leak_mirror leak_mirror VSS 2f  ; estimated wire load
