@@ -40,7 +40,7 @@ XPCASTH th_diode VSS th_drain th_drain sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58
 * MIRROR LOAD
 * The VTH side is the diode and its copy pulls on the MEM side. This mirror is the only one whose
 * mismatch reaches the input in full, so it gets the area.
-XNLOADD th_diode th_diode VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 50 nA/um, gm/ID 22; 8 um2, 2.1 mV at the input
+XNLOADD th_diode th_diode VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 50 nA/um, gm/ID 22; 8 um2, 2.0 mV at the input with its copy
 XNLOADO mem_out th_diode VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; matched to the diode
 
 * CLAMP
@@ -76,9 +76,6 @@ XNCMPD2 ICMP ICMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218
 XNCMPD3 ICMP ICMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; diode unit
 XNCMPD4 ICMP ICMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; diode unit
 XNSINK gain ICMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; 6 nA, a quarter of ICMP
-* Without any bias current the gain node is left to leakage. This off device outleaks the
-* pull-up copy at every corner and carries only its leakage once biased.
-XNLEAK gain VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; off, leakage only
 
 * INVERTER CHAIN
 * While VDD is still below the thresholds no device conducts and the nodes sit where their

@@ -41,8 +41,11 @@ Bover over 0 V = v(mem) - v(ith)
 
 .control
 set noaskquit
+* Figures that later runs use are created here, so they outlive the plot of the run that sets them.
+* The firing edge is FIRE through 10% of VDD, before the reset it starts has moved MEM.
 let supply = 0
 let half = 0
+let edge = 0
 
 * 2 NA, FIRST FIRING
 * VTH has settled long before MEM first reaches it (R_th C_TH is below 10 us at every corner).
@@ -51,7 +54,8 @@ let half = 0
 tran 1n 420u 0 10n uic
 let supply = v(vdd)[length(v(vdd)) - 1]
 let half = 0.5 * supply
-meas tran tf_2n when v(fire)=$&half rise=1 td=60u
+let edge = 0.1 * supply
+meas tran tf_2n when v(fire)=$&edge rise=1 td=60u
 meas tran mem_2n find v(mem) at=$&tf_2n
 meas tran vth_2n find v(ith) at=$&tf_2n
 let over_2n_mv = (mem_2n - vth_2n) * 1000
@@ -63,7 +67,7 @@ echo "over_2n_mv = $&over_2n_mv"
 alterparam imem=20n
 reset
 tran 1n 160u 0 2n uic
-meas tran tf_20n when v(fire)=$&half rise=1 td=100u
+meas tran tf_20n when v(fire)=$&edge rise=1 td=100u
 meas tran mem_20n find v(mem) at=$&tf_20n
 meas tran vth_20n find v(ith) at=$&tf_20n
 let over_20n_mv = (mem_20n - vth_20n) * 1000
@@ -73,13 +77,14 @@ echo "over_20n_mv = $&over_20n_mv"
 alterparam imem=200n
 reset
 tran 0.1n 110u 0 1n uic
-meas tran tf_200n when v(fire)=$&half rise=1 td=100u
+meas tran tf_200n when v(fire)=$&edge rise=1 td=100u
 meas tran mem_200n find v(mem) at=$&tf_200n
 meas tran vth_200n find v(ith) at=$&tf_200n
 let t_before = tf_200n - 1u
 meas tran tc_200n when v(over)=0 rise=1 td=$&t_before
+meas tran th_200n when v(fire)=$&half rise=1 td=$&t_before
 let over_200n_mv = (mem_200n - vth_200n) * 1000
-let fire_200n_us = (tf_200n - tc_200n) * 1e6
+let fire_200n_us = (th_200n - tc_200n) * 1e6
 echo "over_200n_mv = $&over_200n_mv"
 echo "fire_200n_us = $&fire_200n_us"
 
@@ -87,13 +92,14 @@ echo "fire_200n_us = $&fire_200n_us"
 alterparam imem=100n
 reset
 tran 0.1n 110u 0 1n uic
-meas tran tf_100n when v(fire)=$&half rise=1 td=100u
+meas tran tf_100n when v(fire)=$&edge rise=1 td=100u
 meas tran mem_100n find v(mem) at=$&tf_100n
 meas tran vth_100n find v(ith) at=$&tf_100n
 let t_before = tf_100n - 1u
 meas tran tc_100n when v(over)=0 rise=1 td=$&t_before
+meas tran th_100n when v(fire)=$&half rise=1 td=$&t_before
 let over_100n_mv = (mem_100n - vth_100n) * 1000
-let fire_100n_us = (tf_100n - tc_100n) * 1e6
+let fire_100n_us = (th_100n - tc_100n) * 1e6
 echo "over_100n_mv = $&over_100n_mv"
 echo "fire_100n_us = $&fire_100n_us"
 

@@ -38,18 +38,26 @@ Cload spike 0 20f
 
 .control
 set noaskquit
+* Figures that later runs use are created here, so they outlive the plot of the run that sets them.
+let edge = 0
+let vth_idle_kept = 0
+let above_20n_mv = 0
+let above_100n_mv = 0
+let above_200n_mv = 0
 
 * 2 NA, IDLE AND FILTER TIME CONSTANT
-* VTH is read where FIRE rises, since the comparator may fire a few mV before MEM reaches it.
+* VTH is read where FIRE passes 10% of VDD, before the reset it starts kicks VTH. The comparator
+* may fire a few mV before MEM reaches VTH, so the crossing itself is not used.
 * No reset has happened before the first firing at 2 nA, so VTH there is its idle value. The time
 * constant comes from the settling of VTH after the ramp, with the idle value as the end point.
 tran 1n 420u 0 10n uic
-let half = 0.5 * v(vdd)[length(v(vdd)) - 1]
-meas tran t_cross_2n when v(fire)=$&half rise=1 td=60u
+let edge = 0.1 * v(vdd)[length(v(vdd)) - 1]
+meas tran t_cross_2n when v(fire)=$&edge rise=1 td=60u
 meas tran vth_idle find v(ith) at=$&t_cross_2n
 meas tran vth_a find v(ith) at=15u
 meas tran vth_b find v(ith) at=25u
 let tau_us = 10 / ln((vth_idle - vth_a) / (vth_idle - vth_b))
+let vth_idle_kept = vth_idle
 let vth_idle_mv = vth_idle * 1000
 echo "vth_idle_mv = $&vth_idle_mv"
 echo "tau_us = $&tau_us"
@@ -59,10 +67,10 @@ echo "tau_us = $&tau_us"
 alterparam imem=20n
 reset
 tran 1n 160u 0 2n uic
-meas tran t_cross_20n when v(fire)=$&half rise=1 td=100u
+meas tran t_cross_20n when v(fire)=$&edge rise=1 td=100u
 meas tran vth_20n find v(ith) at=$&t_cross_20n
 let vth_20n_mv = vth_20n * 1000
-let above_20n_mv = (vth_20n - vth_idle) * 1000
+let above_20n_mv = (vth_20n - vth_idle_kept) * 1000
 echo "vth_20n_mv = $&vth_20n_mv"
 echo "above_20n_mv = $&above_20n_mv"
 
@@ -70,10 +78,10 @@ echo "above_20n_mv = $&above_20n_mv"
 alterparam imem=100n
 reset
 tran 0.1n 110u 0 1n uic
-meas tran t_cross_100n when v(fire)=$&half rise=1 td=100u
+meas tran t_cross_100n when v(fire)=$&edge rise=1 td=100u
 meas tran vth_100n find v(ith) at=$&t_cross_100n
 let vth_100n_mv = vth_100n * 1000
-let above_100n_mv = (vth_100n - vth_idle) * 1000
+let above_100n_mv = (vth_100n - vth_idle_kept) * 1000
 echo "vth_100n_mv = $&vth_100n_mv"
 echo "above_100n_mv = $&above_100n_mv"
 
@@ -81,10 +89,10 @@ echo "above_100n_mv = $&above_100n_mv"
 alterparam imem=200n
 reset
 tran 0.1n 110u 0 1n uic
-meas tran t_cross_200n when v(fire)=$&half rise=1 td=100u
+meas tran t_cross_200n when v(fire)=$&edge rise=1 td=100u
 meas tran vth_200n find v(ith) at=$&t_cross_200n
 let vth_200n_mv = vth_200n * 1000
-let above_200n_mv = (vth_200n - vth_idle) * 1000
+let above_200n_mv = (vth_200n - vth_idle_kept) * 1000
 echo "vth_200n_mv = $&vth_200n_mv"
 echo "above_200n_mv = $&above_200n_mv"
 

@@ -31,3 +31,23 @@ Each reset pulls about 3.7 fC from VTH through the pair. The 0.5 mV limit per re
 ## VBC branch at 75 nA
 
 At ss_cold the mirror outputs kept less than 100 mV with the 50 nA VBC branch, and ITH settled in 21.8 us. The branch now runs at 75 nA from a 25 nA feed, with narrower cascodes, so every saturated device keeps at least 112 mV at ss_cold and ITH settles in 18.1 us (bias_headroom). The block draws 200 nA besides its outputs, 50 nA more than the architecture's table, which the supply current (0.565 uA at tt) still leaves well inside the budget.
+
+## FIRE at the end of the supply ramp
+
+In the spike bench at ff_hot (10 us ramp, 1 ns largest step) ICMP jumped to 1.41 V at 8.0 us and FIRE was high from 8.0 to 8.5 us. ICMP and ITAIL turn on together, but ICMP only had to charge a few fF while the tail had to charge the pair's gates and well with 100 nA, so for half a microsecond the gain stage had its load current and no input and read fire. A gain stage loaded by a bias current has this race whichever way the first stage is turned. We now pull the gain node up only with a copy of the VTH-side current of the first stage, and ICMP only feeds a small sink that holds the node at VSS. Before the tail carries current there is no pull-up at all. In scratch runs of the channel (1 ns largest step for the 1 us and 10 us ramps) at ff_hot, ss_cold and tt, with ramps of 1 us to 1 ms, 0.5 nA of input and the bias current, FIRE had no edge and stayed below 0.05 V once VDD was above 0.6 V. With 20 nA the first edge came 0.6 to 1.3 mV below VTH, inside the comparator's static offset, and with 200 nA it came with MEM more than 100 mV above a VTH that was still rising.
+
+## Comparator too slow because its first stage saturated
+
+Rerun in a scratch loop at tt with 100 nA into 1.6 pF, the first-cut comparator fired 0.75 us after the crossing, 45 mV above VTH, and the dead time was 0.88 us. Its mirror load forced the MEM side to carry no more than the VTH side, so while MEM was below VTH the MEM-side output was driven up against the tail and had to come back down by 0.4 V before the gain stage could react. An NMOS diode now takes the surplus of the MEM side, so that node moves by tens of mV around the crossing, and the eight copies of that diode pull the gain node. With a 200 nA tail the delay is about 0.14 us (comparator bench).
+
+## Current comparison at the gain node mismatched
+
+A faster variant compared four times the VTH-side current against four times the MEM-side current directly at the gain node, through three mirrors. It fired 0.10 to 0.12 us after the crossing, but a sensitivity run (a 5 mV gate step on each device in turn at tt, weighted by the kit's threshold mismatch) gave 8 to 13 mV of input offset, against 4 mV for the first cut. Each of the three mirrors reached the input in full. In the final stage only the mirror load does, and the clamp and pull-up mirrors only shift the small surplus at which the stage trips.
+
+## Undriven nodes while VDD is below the thresholds
+
+With the new gain stage FIRE still followed VDD up to 0.6 V during a 10 us ramp at ff_hot, and the gain node rose to 0.35 VDD. No device conducts at that supply, so each node sits where its capacitance puts it. FIRE is coupled to VDD through the PMOS gates of the refractory input, the PMOS diode of the pull-up lags VDD and turns its copy on, and idle is pulled down with the supply. Small MIMs now tie idle and the pull-up gate line to VDD and FIRE to VSS. FIRE then stays below 0.1 V in the 1 us and 10 us ramps. With ramps of 100 us and 1 ms at ff_hot it still reaches 0.27 V while VDD is near 0.3 V, where leakage rather than capacitance decides.
+
+## Firing without bias current at ff_hot
+
+With no bias current the bias line still charges slowly through the diode after the ramp, so at ff_hot the tail carries about 4 nA while ITH, which sits behind VBC, stays off. VTH is then near 0 V and MEM floats to about 13 mV, the comparator decides correctly on those inputs, and FIRE goes high 25 us after a 1 us ramp and stays high. It does not happen at tt or ss_cold. A leakage device on the gain node was tried and was too weak, and cost 17 ns of delay, so it was removed. The fix needs a signal that the bias has come up, and VBC is the natural one.

@@ -1,104 +1,111 @@
-# lif_comparator and lif_refractory
+# lif_comparator
 
 ## Design
 
-The comparator decides when MEM rises above a ground-referenced threshold, and the refractory block turns that decision into one rail-to-rail SPIKE pulse that holds MEM at VSS for t_ref.
+The comparator raises FIRE when MEM rises above VTH, a ground-referenced threshold set by ITH through R_th. It is a PMOS pair with a mirror load, a clamp that keeps the first stage out of saturation, a gain node whose pull-up is a copy of the VTH-side current, and two inverters.
 
-| Port | Block | Direction | Meaning |
-|---|---|---|---|
-| MEM | both | in / reset | membrane; the comparator senses it, the refractory reset NMOS pulls it to VSS |
-| ITH | comparator | in | 100 nA from lif_bias; VTH node, 3.0 MOhm and 8 pF to VSS |
-| ITAIL | comparator | in | 100 nA from lif_bias; common source and n-well of the input pair |
-| ICMP | comparator | in | 50 nA from lif_bias; load of the gain stage, so this pin is a signal node |
-| FIRE | both | out / in | high while MEM is above VTH |
-| IREF | refractory | in | 25 nA from lif_bias into an NMOS diode |
-| SPIKE | refractory | out | active-high pulse, width t_ref |
-| VDD, VSS | both | supply | |
+| Port | Direction | Meaning |
+|---|---|---|
+| MEM | in | membrane, gate of the MEM side of the pair |
+| ITH | in | 100 nA from lif_bias; this pin is VTH (R_th and C_TH to VSS) |
+| ITAIL | in | 200 nA from lif_bias; common source and n-well of the pair |
+| ICMP | in | 25 nA from lif_bias into the idle-sink diode |
+| FIRE | out | high while the comparator reads MEM above VTH |
+| VDD, VSS | supply | |
 
 ### Threshold
 
-VTH is ITH times R_th. R_th is ten 0.35/40.7 um segments of res_xhigh_po in series, about 150 effective squares each at 2 kOhm/sq once the card's narrow-width correction is applied. The refractory bench reads VTH = 299.2 mV at tt, so no trim of the length was needed. An 8 pF MIM filters VTH. It is sized by the kickback. Each reset pulls about 3.7 fC from VTH through the gate of the pair, and 8 pF keeps the step below 0.5 mV. The price is a time constant of about 24 us at tt (31 us at ss_cold) for VTH at power-up.
+VTH is ITH times R_th. R_th is ten 0.35/40.7 um segments of res_xhigh_po in series, about 150 effective squares each at 2 kOhm/sq once the card's narrow-width correction is applied. The kickback bench reads an idle VTH of 300.0 mV at tt, 345.0 mV at ss_cold and 255.0 mV at ff_hot.
 
-### Comparator
+C_TH is two separate 25 x 25 um cap_mim_m3_1 squares (1.27 pF each at tt), within the generator's 30 um. It is sized by the spread of VTH at the firing edge, described below.
 
-The input pair is PMOS, 16/0.5 um a side in two fingers, at 3.1 nA/um and gm/ID 20.7. It sits in its own n-well tied to ITAIL. Each pair drain goes through a PMOS cascode with its gate on VSS to an NMOS mirror (0.6/4). The cascodes hide the wide pair drains from the high-impedance output, which then carries only a few fF. They also keep the output swing off the gate of the VTH device.
+### First stage
 
-Between the mirror output and the gain stage sits a wide NMOS diode (4/0.15) as a level shift. The VTH side of the pair is the diode of the mirror load, so the mirror output, taken on the MEM side, falls as MEM rises above VTH. The gain stage is an NMOS (0.42/0.5) loaded by ICMP. It holds ICMP low while the channel is idle, and ICMP rises on the 50 nA of ICMP once MEM crosses VTH. Two inverters turn ICMP into FIRE. A copy of the gain device, switched on by the first inverter's output, doubles the pull-down while idle and lets go once ICMP has turned, so the stage switches with hysteresis in both directions. With no bias current, during the supply ramp, ICMP rests at VSS, which is the idle state.
+The pair is PMOS, 16/0.5 um a side in two fingers, in its own n-well tied to ITAIL. With 200 nA of tail it runs at 6.3 nA/um and gm/ID 19 at the crossing. Each side goes through a PMOS cascode with its gate on VSS. The VTH side ends in an NMOS diode (2/4) and its copy (2/4) pulls on the MEM-side output, mem_out.
 
-The first cut had the mirror the other way round and the gain stage pulled ICMP down to fire. The channel then came out of the supply ramp in reset, because a starved ICMP read as firing (see the design notes).
+While MEM is below VTH the MEM side carries more than the copy sinks. An NMOS diode (the clamp, 0.42/0.5) on mem_out takes the surplus, so mem_out sits at the clamp's gate voltage and moves by only tens of mV as the two currents cross. The first cut had no clamp. There the mirror forced the MEM side down to the VTH-side current, mem_out was driven up against the tail, and the comparator fired 0.75 us after the crossing at tt and 100 nA (see the design notes).
 
-Below about 0.15 V of input both pair devices run in triode under the cascodes. This happens only at power-up, while VTH is still low. The cascode on the VTH side is half as wide as the one on the MEM side, so in that region the MEM side wins and FIRE goes low once MEM has been reset. In normal operation a cascode does not set the current, so the asymmetry adds no offset there.
+### Gain node
 
-### Refractory
+Eight unit copies of the clamp pull the gain node down. A copy of the VTH-side diode feeds a PMOS diode, and the matching PMOS copy pulls the gain node up. The node therefore has no pull-up at all until the first stage carries current, and it flips where eight times the clamp current falls below the VTH-side current, about 4 mV below balance. A quarter copy of the ICMP diode sinks 6 nA from the node and holds it at VSS while the tail is still charging. The inverters that follow turn the gain node into FIRE. The first one is skewed (0.84/0.15 against 0.42/0.5) so that it trips at 0.64 to 0.71 V and the node has less to swing.
 
-FIRE holds the timing node at VDD through one PMOS. Once the reset has pulled MEM below VTH and FIRE falls, four unit copies of the IREF diode (0.42/4 each, 100 nA in all) discharge the node. It carries the smallest MIM (2 x 2 um, 9.2 fF) and about 6 fF of devices and wiring. No switch is needed in the discharge path, because between pulses a keeper holds the node at VSS and the units carry no current. The first cut set the node only in a short window after FIRE rose, which in the channel was often too short.
+The first cut's level shift (a wide NMOS diode between the first stage and the gain stage) is gone. The clamp does its job of holding the gain input near its trip point, and it does it with the currents the wrong way round for a level shift, since mem_out is now a low-impedance node.
 
-The first buffer stage is a NOR of the timing node and FIRE. SPIKE is high while the node is above about 0.5 V or FIRE is still high. A comparator that recovers late therefore stretches the pulse instead of starting a second one. The restored SPIKE output drives the reset NMOS (0.5/0.5) on MEM.
+### Power-up
 
-The set kicks the IREF line through the drains of the units and speeds the start of the ramp. A 50 fF MIM on IREF cuts the kick to about a third and still lets IREF charge the line within the supply ramp. A 0.25 pF bypass, tried first, held SPIKE high during the supply ramp, because the line then charged too slowly.
+Three things keep FIRE low until the first stage decides.
+
+- The pull-up of the gain node is a copy of the first-stage current, so ICMP arriving before the tail has charged can no longer read as fire. This removes the FIRE pulse at the end of the ramp in the first cut.
+- With both inputs near VSS the pair runs in triode under its cascodes, and the VTH-side cascode is half as wide, so the MEM side wins and the stage reads idle.
+- While VDD is below the thresholds no device conducts. Small MIMs tie idle and the pull-up gate line to VDD and FIRE to VSS, so these nodes start in their idle state. Without them FIRE followed VDD up to 0.6 V through the PMOS gates of the refractory input.
+
+The supply immunity of the channel is kept. Every current source in the block is a mirror output on the rail and gate line of its own diode, and the only bypass ties the PMOS gate line to VDD.
 
 ## Results
 
-The tables below were made on the first cut (the other mirror sense and the set window) and have not been rerun since the changes above. In the channel's spike bench at tt, after the changes, the SPIKE widths read 113 to 144 ns.
+All figures come from the schematic, with `signoff sim` on a scratch configuration that adds the block benches to signoff/lif.toml, one run per bench and corner, no mismatch. Both benches connect lif_comparator and lif_refractory (as on main) with ideal bias currents that turn on with the supply (ITH 100 nA, ITAIL 200 nA, ICMP 25 nA, IREF 25 nA), charge MEM with a current into 1.6 pF, ramp VDD in 10 us through 1 Ohm, add the pin wire loads of lif_channel and load SPIKE with a kit inv_1 and 20 fF.
 
-All figures come from the schematic, with signoff sim, one run per bench and corner, and no mismatch. benches/blocks/refractory.sp connects both blocks with ideal bias currents that turn on with the supply (ITH and ITAIL 100 nA, ICMP 50 nA, IREF 25 nA), charges MEM with 100 nA into 1.6 pF, ramps VDD in 10 us through 1 Ohm, adds the pin wire loads of lif_channel, and loads SPIKE with a kit inv_1 and 20 fF. Timing figures are taken on the first firing after 140 us, when VTH has settled.
+### Firing edge and dead time (benches/blocks/comparator.sp)
 
-We take the release of MEM as the ramp after the reset extrapolated back to the level at which MEM was held. The raw 10 mV crossing is given too. It includes the 0.14 us that 100 nA needs to lift 1.6 pF by 10 mV, which belongs to the charging time in the rate equation and not to the dead time.
+The firing edge is FIRE through 10% of VDD, before the reset it starts moves MEM. At 2 nA it is the first firing after the ramp, and at the other currents a firing at least 100 us after the ramp. The crossing is MEM reaching VTH. The release of MEM is the ramp after the reset extrapolated back to the level at which MEM was held.
 
-| Figure (refractory bench) | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|
-| t_ref, SPIKE width at 50% VDD (us) | 0.1595 | 0.1665 | 0.1659 | 0.15 to 0.25 |
-| Crossing to SPIKE at 50% (us) | 0.1295 | 0.1082 | 0.1673 | |
-| t_dead, crossing to release of MEM (us) | 0.2891 | 0.2767 | 0.3330 | 0.3 |
-| Crossing to MEM above 10 mV (us) | 0.4598 | 0.4416 | 0.5067 | |
-| Lowest MEM during the reset (mV) | -0.37 | -0.10 | -0.55 | |
-| VTH at the crossing (mV) | 299.2 | 341.5 | 255.1 | |
-| Period at 100 nA (us) | 5.181 | 5.857 | 4.510 | |
-| Reset NMOS off current at MEM 0.30 V (pA) | 0.057 | 0.004 | 1.30 | far below 500 |
-| Events after VDD reached 90% | 35 | 33 | 38 | |
-| Whole spikes | 35 | 33 | 38 | |
-| Malformed events | 0 | 0 | 0 | 0 |
-| Smallest swing (% of VDD) | 99.5 | 100.0 | 94.3 | |
-| Mean VDD current of both blocks (nA) | 113.7 | 33.7 | 642.5 | |
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| MEM minus VTH at the firing edge, 2 nA (mV) | -4.45 | -4.56 | -4.33 |
+| same, 20 nA (mV) | -1.15 | -1.27 | -0.91 |
+| same, 100 nA (mV) | 7.68 | 7.62 | 8.13 |
+| same, 200 nA (mV) | 16.63 | 16.73 | 17.41 |
+| Crossing to FIRE at 50%, 100 nA (us) | 0.127 | 0.127 | 0.135 |
+| Crossing to FIRE at 50%, 200 nA (us) | 0.138 | 0.139 | 0.144 |
+| SPIKE width, 100 nA (us) | 0.147 | 0.159 | 0.152 |
+| t_dead, crossing to release of MEM, 100 nA (us) | 0.287 | 0.288 | 0.287 |
 
-benches/blocks/kickback.sp runs the same loop for 320 us at tt and measures the first two firings after 300 us.
+For the model, the comparator is a static offset of about -4.5 mV (it fires before MEM reaches VTH) and a first stage that integrates the MEM slope. The slope is 1.25, 12.5, 62.5 and 125 mV/us at 2, 20, 100 and 200 nA. Taking the 2 nA figure as the static offset, the excess at tt is 3.3, 12.1 and 21.1 mV at 20, 100 and 200 nA, a little less than proportional to the slope.
 
-| Figure (kickback bench, tt) | Value | Limit |
-|---|---|---|
-| VTH step at the reset (mV) | 0.461 | 0.5 |
-| VTH before one crossing less VTH before the next (mV) | -0.0003 | |
-| VTH at the crossing above its mean over the period (mV) | 0.261 | |
-| VTH at the crossing (mV) | 300.2 | |
+### Threshold at the firing edge (benches/blocks/kickback.sp)
 
-Once VTH has settled, the kickback no longer moves VTH from one crossing to the next. What is left is a shift of 0.26 mV at the crossing at 100 nA, which falls toward zero at low rates. That is about 0.09% of VTH.
+Each reset drops MEM by about 0.3 V, the tail follows it down, and the gate capacitance of the VTH side pulls about 3.7 fC from VTH (measured with VTH held by a source in a scratch run at tt). The charge comes back while MEM ramps up, mostly in the last part of the ramp. At low inputs VTH is back at idle before the next firing, at high inputs it sits above idle. The bench reads VTH at the first firing at 2 nA (no reset has happened, so this is idle) and at a firing after 100 us at 20, 100 and 200 nA. R_th C_TH comes from the settling of VTH between 15 and 25 us, with the idle value as end point.
 
-### Misses
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VTH idle (mV) | 300.01 | 345.01 | 255.01 |
+| VTH above idle at the firing edge, 20 nA (mV) | 0.43 | 0.48 | 0.36 |
+| same, 100 nA (mV) | 0.76 | 0.80 | 0.69 |
+| same, 200 nA (mV) | 0.83 | 0.85 | 0.76 |
+| Spread over 2 to 200 nA (mV) | 0.83 | 0.85 | 0.76 |
+| R_th C_TH (us) | 7.7 | 9.9 | 5.8 |
+| 7 R_th C_TH after the ramp (us) | 54 | 69 | 40 |
+| VTH within 1% of final, 4.6 R_th C_TH (us) | 35 | 46 | 27 |
 
-- t_dead at ff_hot is 0.333 us against 0.3 us. The comparator takes 0.167 us there, against 0.130 us at tt. In the trace the gain-stage gate starts about 70 mV below its trip point at the crossing, against about 50 mV at tt.
-- With t_fire at 0.11 to 0.17 us, t_ref has to sit near the bottom of its window to keep t_dead at 0.3 us, so t_ref is 0.16 to 0.17 us at all three corners. A hand estimate puts the mismatch of the four units against the diode at about 10% of the discharge current (one sigma), which this leaves no room for. No mismatch run was made.
+The spread stays within 1 mV at every corner. VTH is within 1% of final at 46 us at ss_cold, well before the first regular spike of the spike bench there (83.6 us). A transfer window that opens 7 R_th C_TH after the ramp must therefore open after 69 us at ss_cold.
+
+We also tried to cut the charge at its source. Capping the MEM-side current with a 150 nA sink under the clamp pins the tail to the VTH side while MEM is low, and halves the spread in a scratch run at tt, but it added about 20 ns to the firing delay at 100 nA and more at 200 nA. We kept the plain clamp and the larger filter.
 
 ## Matching
 
-Hand figures from the kit's threshold mismatch (see the Pelgrom note) at the operating points above. No Monte-Carlo run was made.
+The offset comes from a scratch sensitivity run at tt (a 5 mV step on the gate of each device in turn, read as the shift of MEM at the firing edge with MEM ramped at 1 mV/us), weighted by the kit's threshold mismatch (see the Pelgrom note). No Monte-Carlo run of the final block was made. The same method on an earlier variant agreed with a 12-seed mismatch run within its sampling error.
 
-| Contribution | Area a side (um2) | sigma, referred to the input (mV) |
-|---|---|---|
-| Input pair, 16/0.5 | 8 | 2.9 |
-| Mirror load, 0.6/4 | 2.4 | 4.4 |
-| Total | | 5.3, or 1.8% of VTH |
+| Contribution | sigma at the input (mV) |
+|---|---|
+| Input pair, 16/0.5 a side | 2.9 |
+| Mirror load, 2/4 and its copy | 2.0 |
+| Clamp, 0.42/0.5 | 2.1 |
+| Pull-up PMOS diode and copy | 1.0 |
+| Eight clamp copies, pull-up NMOS copy, the rest | 0.9 |
+| Total | 4.3, or 1.4% of VTH |
 
-The mirror load dominates. It was kept small because its gate capacitance sets the pole of the MEM half of the pair, and the dead time had no margin left. The architecture budgets 1% of rate sigma for the comparator offset, and this estimate is 1.8%.
+The clamp and the gain-node mirrors reach the input only through the small surplus at which the node trips, so they can stay small and fast. The architecture budgets 1% of rate sigma for the comparator offset, and this estimate is 1.4%.
 
-## Supply current and start-up
+## Supply current
 
-The mean VDD current of the two blocks over one period at 100 nA is 113.7 nA at tt, about 0.59 pC per firing. At 38 kHz (20 nA input) that would be about 22 nA. At ff_hot the trace of the same run shows about 130 nA of leakage between firings, and 2.3 pC per firing on top.
+The block draws ITH (100 nA), ITAIL (200 nA) and ICMP (25 nA) continuously, plus the pull-up branch, which copies the VTH-side current twice. That current grows exponentially as MEM nears VTH and averages roughly 45 nA at 20 nA input. The power bench at tt (channel, schematic) reads 0.679 uA, against 0.565 uA with the first cut.
 
-At power-up the comparator cannot decide until VDD is about 1.2 V (tt), and FIRE, and with it SPIKE, may be high before that. With 100 nA into MEM and VTH rising with its 24 us time constant, the loop also fires a few times during the ramp, and those pulses are up to about 0.5 us wide, because the comparator recovers slowly while VTH is below about 0.1 V. In the three final runs above SPIKE was low when VDD crossed 90%. In earlier runs of the same bench, on the previous schematic, one such pulse was still high at that moment at every corner, and the extractor counts that as a malformed event. It can therefore happen in the channel. The smaller the filter on VTH, the sooner VTH runs ahead of MEM and the less likely it is.
+## Known limits
 
-We did not break the switching charge down by device on the final schematic.
+- With no bias current at ff_hot the bias line still charges through its diode for many us after the ramp, and the tail carries about 4 nA while ITH, which sits behind VBC, stays off. VTH is then near 0 V, MEM floats to about 13 mV, and the comparator fires 25 us after a 1 us ramp and stays high. It does not happen at tt or ss_cold. See the design notes.
+- In 100 us and 1 ms ramps at ff_hot FIRE reaches 0.27 V while VDD is near 0.3 V. Above 0.6 V of supply it stays below 0.06 V.
 
 ## What was run and what was not
 
-- Run: refractory at tt, ss_cold and ff_hot, and kickback at tt, on the final schematic.
-- Not run: kickback at ss_cold and ff_hot. The filter is about 11% smaller at ff_hot, so its step will be about 0.52 mV there.
-- Not run: any channel bench, the comparator at input currents other than 100 nA, a mismatch run, or a supply ripple or step.
+- Run: both block benches at tt, ss_cold and ff_hot on the final schematic. In scratch runs of the channel with 1 ns largest step, ramps of 1 us and 10 us (60 to 70 us long), 100 us and 1 ms, with 0.5 nA of input, with and without the bias current, at the three corners. With 0.5 nA and the bias current FIRE had no edge and stayed below 0.05 V once VDD was above 0.6 V. With 20 nA (10 us ramp) the first FIRE edge came 0.6 to 1.3 mV below VTH, inside the static offset, and with 200 nA (1 us and 10 us ramps) it came with MEM more than 100 mV above a VTH that was still rising.
+- Not run: a Monte-Carlo run of the final block, the crossings of the ranges, and the block with the refractory being reworked on another branch.
