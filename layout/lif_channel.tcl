@@ -27,6 +27,13 @@ proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# The same cut with its metal1 pad along y, for contacts at a pitch under 0.6 um.
+proc via1v {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
 proc via2 {x y} {
     rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
     rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
@@ -129,6 +136,32 @@ proc mim {name x y w} {
 
 set dummy_length 1.0
 
+# pack lays segments {gen w l nets gates ends ?dummy_length?} out from x to the right, with gap
+# between their diffusions, and returns them in the form rows take, with each centre filled in.
+proc pack {x gap specs} {
+    set segments {}
+    foreach spec $specs {
+        lassign $spec gen w l nets gates ends dl
+        if {$dl eq ""} {set dl $::dummy_length}
+        set half [expr {[llength $gates] * ($l + 0.29) / 2.0 + 0.145}]
+        set left [expr {$ends in {left both} ? $dl + 0.29 : 0}]
+        set right [expr {$ends in {right both} ? $dl + 0.29 : 0}]
+        set xc [expr {$x + $left + $half}]
+        lappend segments [list $gen $w $l $xc $nets $gates $ends $dl]
+        set x [expr {$xc + $half + $right + $gap}]
+    }
+    return $segments
+}
+
+# Diffusion extent of a packed segment, dummies included.
+proc segment_extent {segment} {
+    lassign $segment gen w l x nets gates ends dl
+    set half [expr {[llength $gates] * ($l + 0.29) / 2.0 + 0.145}]
+    set left [expr {$ends in {left both} ? $dl + 0.29 : 0}]
+    set right [expr {$ends in {right both} ? $dl + 0.29 : 0}]
+    return [list [expr {$x - $half - $left}] [expr {$x + $half + $right}]]
+}
+
 proc segment_nf {segment} {
     return [llength [lindex $segment 5]]
 }
@@ -142,14 +175,19 @@ proc row_half_height {segments} {
     return $half
 }
 
+# A contact net that starts with "=" is joined in metal1 to the touching contact of the next
+# segment and not taken down, which keeps the inner node of a short-channel stack off the buses.
 proc row_pins {segments} {
     set pins {}
     foreach segment $segments {
         lassign $segment gen w l x nets
         set nf [segment_nf $segment]
+        set fine [expr {$l + 0.29 < 0.6}]
         for {set j 0} {$j <= $nf} {incr j} {
             set net [lindex $nets $j]
-            if {$net ne ""} {lappend pins [list $net [contact_x $x $l $nf $j]]}
+            if {$net ne "" && [string index $net 0] ne "="} {
+                lappend pins [list $net [contact_x $x $l $nf $j] $fine]
+            }
         }
     }
     return $pins
@@ -164,6 +202,10 @@ proc row_rails {segments} {
         set first 0
         for {set i 1} {$i <= $nf} {incr i} {
             if {$i == $nf || [lindex $gates $i] ne [lindex $gates $first]} {
+                if {[lindex $gates $first] eq "~"} {
+                    set first $i
+                    continue
+                }
                 set middle [expr {($first + $i - 1) / 2}]
                 lappend rails [list [lindex $gates $first] [gate_x $x $l $nf $middle] \
                     [expr {[gate_x $x $l $nf $first] - $l / 2.0 + 0.02}] \
@@ -176,9 +218,7 @@ proc row_rails {segments} {
     return $rails
 }
 
-proc place_dummy {name gen w y xnear side} {
-    global dummy_length
-    set l $dummy_length
+proc place_dummy {name gen w l y xnear side} {
     set step [expr {$l + 0.29}]
     if {$side eq "left"} {set sign -1} else {set sign 1}
     set xd [expr {$xnear + $sign * ($l / 2.0 + 0.145)}]
@@ -193,29 +233,57 @@ proc place_dummy {name gen w y xnear side} {
 
 proc place_row {name segments y side} {
     set k 0
+    set last {}
     foreach segment $segments {
-        lassign $segment gen w l x nets gates ends
+        lassign $segment gen w l x nets gates ends dl
+        if {$dl eq ""} {set dl $::dummy_length}
         set nf [segment_nf $segment]
-        device ${name}_$k $gen $x $y w $w l $l nf $nf guard 0
+
+        # Short gates of a single finger keep only the contact on the rail side, because the
+        # generator's other one is a metal1 island under the minimum area.
+        set heads {}
+        if {$l < 0.26} {set heads [expr {$side eq "down" ? {topc 0} : {botc 0}}]}
+        device ${name}_$k $gen $x $y w $w l $l nf $nf guard 0 {*}$heads
         if {$ends eq "left" || $ends eq "both"} {
-            place_dummy ${name}_${k}_dl $gen $w $y [contact_x $x $l $nf 0] left
+            place_dummy ${name}_${k}_dl $gen $w $dl $y [contact_x $x $l $nf 0] left
         }
         if {$ends eq "right" || $ends eq "both"} {
-            place_dummy ${name}_${k}_dr $gen $w $y [contact_x $x $l $nf $nf] right
+            place_dummy ${name}_${k}_dr $gen $w $dl $y [contact_x $x $l $nf $nf] right
         }
         foreach rail [row_rails [list $segment]] {
             lassign $rail net xs x1 x2 strip
             hwire m1 [expr {$side eq "down" ? $y - $strip : $y + $strip}] $x1 $x2 0.115
         }
+
+        # A gate named "~" is tied to the contact on its left, over the top of the finger.
+        set strip [expr {$w / 2.0 + [gate_contact_offset $gen]}]
+        for {set i 0} {$i < $nf} {incr i} {
+            if {[lindex $gates $i] ne "~"} continue
+            set cx [contact_x $x $l $nf $i]
+            set gx [gate_x $x $l $nf $i]
+            rect m1 [expr {$cx - 0.115}] $y [expr {$cx + 0.115}] [expr {$y + $strip + 0.115}]
+            rect m1 [expr {$cx - 0.115}] [expr {$y + $strip - 0.115}] [expr {$gx + 0.145}] [expr {$y + $strip + 0.115}]
+        }
+
+        # LINKS
+        set first [lindex $nets 0]
+        if {$last ne "" && [string index $first 0] eq "=" && [lindex $last 0] eq $first} {
+            set half [expr {min($w, [lindex $last 2]) / 2.0 - 0.02}]
+            rect m1 [expr {[lindex $last 1] - 0.115}] [expr {$y - min($half, 0.115)}] \
+                [expr {[contact_x $x $l $nf 0] + 0.115}] [expr {$y + min($half, 0.115)}]
+        }
+        set last [list [lindex $nets end] [contact_x $x $l $nf $nf] $w]
         incr k
     }
 }
 
 # stack places rows from the top down, starting at y = top. items holds
-#   {row NAME SEGMENTS ?down?}, {channel TAP} and {gap HEIGHT}
+#   {row NAME SEGMENTS ?down?}, {channel TAP ?OPTIONS?} and {gap HEIGHT}
 # where down takes the row's gate rails along its lower gate contacts into the channel below,
-# and TAP is the net of the well or substrate tap along a channel ("" for none). It returns a
-# dict net -> list of {y x1 x2} buses, for the trunks, and the bottom as _bottom.
+# and TAP is the net of the well or substrate tap along a channel ("" for none). OPTIONS is a
+# dict: split 1 gives a net fed from both sides two buses, so that no wire from above runs
+# alongside one from below, and tap {X1 X2} limits the tap strip to a part of the channel.
+# It returns a dict net -> list of {y x1 x2} buses, for the trunks, and the bottom as _bottom.
 proc stack {items top x1 x2} {
     set n [llength $items]
     set y $top
@@ -232,12 +300,15 @@ proc stack {items top x1 x2} {
             set y [expr {$y - $half}]
             place_row $name $segments $y $side
             set rowy($k) $y
+            dict set buses _row_$name [list $y $half]
             set y [expr {$y - $half}]
             continue
         }
 
         # CHANNEL
-        lassign $item kind tap
+        lassign $item kind tap options
+        set split [expr {[dict exists $options split] && [dict get $options split]}]
+        lassign [expr {[dict exists $options tap] ? [dict get $options tap] : [list $x1 $x2]}] tx1 tx2
         set above [expr {$k > 0 ? [lindex $items [expr {$k - 1}]] : {}}]
         set below [expr {$k + 1 < $n ? [lindex $items [expr {$k + 1}]] : {}}]
         set down {}
@@ -252,6 +323,7 @@ proc stack {items top x1 x2} {
         }
 
         # Buses fed from above come first, then the shared ones, then those fed from below.
+        # Each entry is {net side}, where side says which pins land on it.
         set topnets {}
         set bottomnets {}
         foreach pin [concat $down $downrails] {lappend topnets [lindex $pin 0]}
@@ -259,51 +331,64 @@ proc stack {items top x1 x2} {
         set topnets [lsort -unique $topnets]
         set bottomnets [lsort -unique $bottomnets]
         set order {}
-        foreach net $topnets {if {$net ni $bottomnets} {lappend order $net}}
-        foreach net $topnets {if {$net in $bottomnets} {lappend order $net}}
-        foreach net $bottomnets {if {$net ni $order} {lappend order $net}}
-        if {$tap ne ""} {
-            set order [concat [list $tap] [lsearch -all -inline -not -exact $order $tap]]
+        if {$tap ne ""} {lappend order [list $tap both]}
+        if {$split} {
+            foreach net $topnets {if {$net ne $tap} {lappend order [list $net top]}}
+            foreach net $bottomnets {if {$net ne $tap} {lappend order [list $net bottom]}}
+        } else {
+            foreach net $topnets {if {$net ni $bottomnets && $net ne $tap} {lappend order [list $net both]}}
+            foreach net $topnets {if {$net in $bottomnets && $net ne $tap} {lappend order [list $net both]}}
+            foreach net $bottomnets {if {$net ni $topnets && $net ne $tap} {lappend order [list $net both]}}
         }
 
         # Margins keep a tap 0.19 um from the poly contacts (licon.14) and a bus clear of the
         # via on a gate rail.
+        # A split channel leaves 0.14 um more between its two groups, so that a drop to the last
+        # bus from above and a rail to the first bus from below do not meet end to end.
         set busy {}
-        set y [expr {$y - ([lindex $order 0] eq $tap ? 0.40 : 0.24)}]
-        foreach net $order {
+        set y [expr {$y - ($tap ne "" ? 0.40 : 0.24)}]
+        set previous both
+        foreach entry $order {
+            if {$previous eq "top" && [lindex $entry 1] eq "bottom"} {set y [expr {$y - 0.14}]}
+            set previous [lindex $entry 1]
             lappend busy $y
             set y [expr {$y - 0.40}]
         }
-        set y [expr {$y + 0.40 - ([lindex $order end] eq $tap ? 0.40 : 0.24)}]
+        set y [expr {$y + 0.40 - ([lindex $order end 0] eq $tap ? 0.40 : 0.24)}]
         set rowabove [expr {$k - 1}]
-        foreach net $order yb $busy {
+        foreach entry $order yb $busy {
+            lassign $entry net side
             set xs {}
-            foreach pin $down {
-                lassign $pin pnet px
-                if {$pnet ne $net} continue
-                via1 $px $rowy($rowabove)
-                vwire m2 $px [expr {$yb - 0.18}] [expr {$rowy($rowabove) + 0.18}]
-                via1 $px $yb
-                lappend xs $px
+            if {$side ne "bottom"} {
+                foreach pin $down {
+                    lassign $pin pnet px fine
+                    if {$pnet ne $net} continue
+                    if {$fine} {via1v $px $rowy($rowabove)} else {via1 $px $rowy($rowabove)}
+                    vwire m2 $px [expr {$yb - 0.18}] [expr {$rowy($rowabove) + 0.18}]
+                    via1 $px $yb
+                    lappend xs $px
+                }
+                foreach rail $downrails {
+                    lassign $rail rnet px x1 x2 strip
+                    if {$rnet ne $net} continue
+                    set ys [expr {$rowy($rowabove) - $strip}]
+                    via1 $px $ys
+                    vwire m2 $px [expr {$yb - 0.18}] [expr {$ys + 0.18}]
+                    via1 $px $yb
+                    lappend xs $px
+                }
             }
-            foreach rail $downrails {
-                lassign $rail rnet px x1 x2 strip
-                if {$rnet ne $net} continue
-                set ys [expr {$rowy($rowabove) - $strip}]
-                via1 $px $ys
-                vwire m2 $px [expr {$yb - 0.18}] [expr {$ys + 0.18}]
-                via1 $px $yb
-                lappend xs $px
-            }
-            foreach rail $up {
-                lassign $rail rnet px
-                if {$rnet ne $net} continue
-                lappend xs $px
-                lappend pending [list $px $yb [expr {$k + 1}] [lindex $rail 4]]
+            if {$side ne "top"} {
+                foreach rail $up {
+                    lassign $rail rnet px
+                    if {$rnet ne $net} continue
+                    lappend xs $px
+                    lappend pending [list $px $yb [expr {$k + 1}] [lindex $rail 4]]
+                }
             }
             if {$net eq $tap} {
-                tap [expr {$tap eq "VSS" ? "psd" : "nsd"}] $yb $x1 $x2
-                dict lappend buses $net [list $yb $x1 $x2]
+                tap [expr {$tap eq "VSS" ? "psd" : "nsd"}] $yb $tx1 $tx2
+                dict lappend buses $net [list $yb $tx1 $tx2]
             } elseif {[llength $xs] > 0} {
                 set bx1 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}]
                 set bx2 [expr {[tcl::mathfunc::max {*}$xs] + 0.18}]
@@ -331,7 +416,10 @@ proc stack {items top x1 x2} {
 
 proc merge_buses {a b} {
     dict for {net list} $b {
-        if {$net eq "_bottom"} continue
+        if {[string index $net 0] eq "_"} {
+            dict set a $net $list
+            continue
+        }
         foreach bus $list {dict lappend a $net $bus}
     }
     dict set a _bottom [dict get $b _bottom]
@@ -414,14 +502,18 @@ set items [list \
     {channel VDD} \
     [pair_row th_bottom th_mirror] \
     {channel VDD} \
-    [pair_row tail_top ITAIL] \
+    [pair_row tail_1 ITAIL] \
     {channel VDD} \
-    [pair_row tail_bottom ITAIL] \
+    [pair_row tail_2 ITAIL] \
     {channel VDD} \
-    [pair_row cmp ICMP] \
+    [pair_row tail_3 ITAIL] \
     {channel VDD} \
-    [list row ref_stack [list [list pfet_01v8 $pw $pl 0 {IREF "" VDD "" vbc_stack} \
-        [list $vbp $vbp VBC VBC] both]]] \
+    [pair_row tail_4 ITAIL] \
+    {channel VDD} \
+    [list row vbc_stack [list [list pfet_01v8 $pw $pl 17.29 {VDD "" vbc_stack} {VBC VBC} both]]] \
+    {channel VDD} \
+    [list row cmp_ref [list [list pfet_01v8 $pw $pl 0 {ICMP "" VDD "" IREF} \
+        [list $vbp $vbp $vbp $vbp] both]]] \
     {channel VDD} \
     [list row cascodes [list \
         [list pfet_01v8 3 1 14 {th_mirror ITH th_mirror ITH th_mirror} {VBC VBC VBC VBC} none] \
@@ -605,6 +697,309 @@ trunk_port ILK $span(ILK) top
 foreach net {LK0 LK1 LK2} {trunk_port $net $span($net) bottom}
 trunk_port VSS $span(VSS) top
 
+# FLOORPLAN
+# Block offsets in lif_channel, from the size of each block drawn so far. The comparator and the
+# refractory are drawn in the coordinates of lif_channel and placed at the origin.
+
+proc cell_box {cell} {
+    load $cell
+    select top cell
+    return [lmap v [box values] {expr {$v * 0.005}}]
+}
+
+proc block_offset {cell x y} {
+    lassign [cell_box $cell] x1 y1 x2 y2
+    return [list [expr {$x - $x1}] [expr {$y - $y1}] [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+lassign [block_offset lif_synapse 0.5 0.5] sdx sdy swidth sheight
+set stop [expr {0.5 + $sheight}]
+lassign [block_offset lif_membrane 0.5 [expr {$stop + 4.0}]] mdx mdy mwidth mheight
+set mtop [expr {$stop + 4.0 + $mheight}]
+set btop [expr {$mtop + 3.0}]
+lassign [block_offset lif_bias 0.5 $btop] bdx bdy bwidth bheight
+set offset [dict create lif_synapse [list $sdx $sdy] lif_membrane [list $mdx $mdy] \
+    lif_bias [list $bdx $bdy] lif_comparator {0 0} lif_refractory {0 0}]
+
+# LIF_COMPARATOR
+# Drawn in the coordinates of lif_channel, in the slot right of the refractory and under the bias
+# outputs. The pair and its two cascodes share the top row, each in its own n-well, and the
+# NMOS load, the clamp with the gain copies, the idle sink and the PMOS of the pull-up and the
+# inverters follow below. R_th stands beside the bias and C_TH lies over the bias rows.
+
+load lif_comparator -force
+
+# COMPARATOR SIZES
+# Every device size of the comparator, in um. A pair side is drawn as pair_fingers fingers
+# (an even count, in ABBA groups), and wide devices are split into fingers of the width given.
+set comparator [dict create \
+    pair_w 4 pair_l 0.5 pair_fingers 4 \
+    cascode_l 0.5 cascode_w 2 cascode_mem_fingers 2 cascode_th_fingers 1 \
+    load_w 2 load_l 4 \
+    clamp_w 0.42 clamp_l 0.5 gain_copies 8 \
+    sink_w 0.42 sink_l 2 sink_diodes 4 \
+    leak_w 1.5 leak_fingers 2 \
+    pull_w 0.84 pull_l 1 \
+    inv1n_w 0.84 inv1p_w 0.42 inv1p_l 0.5 inv2_w 0.84 \
+    cth_w 25 cth_count 2 cpull_w 2 cidle_w 2 cfire_w 4 \
+    rth_w 0.35 rth_l 40.7 rth_segments 10]
+
+# Contact nets of an nf-finger device whose contacts alternate between two nets.
+proc alternate {nf even odd} {
+    set nets {}
+    for {set j 0} {$j <= $nf} {incr j} {lappend nets [expr {$j % 2 ? $odd : $even}]}
+    return $nets
+}
+
+proc repeat {count value} {
+    return [lrepeat $count $value]
+}
+
+# ABBA groups: the MEM side (A) has the outer drains, the VTH side (B) the inner ones.
+proc pair_spec {w l fingers} {
+    set nets {mem_drain}
+    set gates {}
+    for {set k 0} {$k < $fingers / 2} {incr k} {
+        lappend nets ITAIL th_drain ITAIL mem_drain
+        lappend gates MEM ITH ITH MEM
+    }
+    return [list pfet_01v8 $w $l $nets $gates both $l]
+}
+
+proc comparator_rows {x0} {
+    dict with ::comparator {}
+    set rows [dict create]
+    dict set rows cascode_mem [list pfet_01v8 $cascode_w $cascode_l \
+        [alternate $cascode_mem_fingers mem_out mem_drain] [repeat $cascode_mem_fingers VSS] none]
+    dict set rows pair [pair_spec $pair_w $pair_l $pair_fingers]
+    dict set rows cascode_th [list pfet_01v8 $cascode_w $cascode_l \
+        [alternate $cascode_th_fingers th_diode th_drain] [repeat $cascode_th_fingers VSS] none]
+
+    # The wells of the top row are 1.27 um apart (nwell.2a). The cascodes sit right of the pair,
+    # so that the tap track of the pair's well runs out to the left without crossing theirs.
+    dict set rows top [pack $x0 1.7 [list [dict get $rows pair] [dict get $rows cascode_mem] \
+        [dict get $rows cascode_th]]]
+    dict set rows load [pack $x0 0.3 [list \
+        [list nfet_01v8 $load_w $load_l {mem_out VSS th_diode} {th_diode th_diode} none] \
+        [list nfet_01v8 $load_w $load_l {VSS pull_gate} {th_diode} none]]]
+    set clamp [concat mem_out [lrange [alternate $gain_copies VSS gain] 0 end]]
+    dict set rows clamp [pack $x0 0.3 [list \
+        [list nfet_01v8 $clamp_w $clamp_l $clamp [repeat [expr {$gain_copies + 1}] mem_out] none] \
+        [list nfet_01v8 $inv1n_w 0.15 {VSS idle} {gain} none] \
+        [list nfet_01v8 $inv2_w 0.15 {VSS FIRE} {idle} none]]]
+    set leak {}
+    for {set k 0} {$k < $leak_fingers} {incr k} {
+        lappend leak [list nfet_01v8 $leak_w 0.15 {VSS gain} {~} none]
+    }
+    set sink [concat gain [lrange [alternate $sink_diodes VSS ICMP] 0 end]]
+    dict set rows sink [pack $x0 0.3 [concat $leak [list \
+        [list nfet_01v8 $sink_w $sink_l $sink [repeat [expr {$sink_diodes + 1}] ICMP] none]]]]
+    dict set rows pmos [pack $x0 0.3 [list \
+        [list pfet_01v8 $pull_w $pull_l {pull_gate VDD gain} {pull_gate pull_gate} none] \
+        [list pfet_01v8 $inv1p_w $inv1p_l {VDD idle} {gain} none] \
+        [list pfet_01v8 $inv2_w 0.15 {VDD FIRE} {idle} none]]]
+    return $rows
+}
+
+# TRUNK POSITIONS
+# ITAIL, ICMP and ITH run straight up into the bias pins above them, and the refractory is on
+# the left, so FIRE and MEM leave on that side.
+set pitch 0.5
+set itail_x [expr {$bdx + 40.0}]
+set icmp_x [expr {$bdx + 40.6}]
+set iref_x [expr {$bdx + 41.2}]
+set ith_x [expr {$bdx + 41.8}]
+set cmp_trunks [dict create ITAIL $itail_x ICMP $icmp_x ITH $ith_x]
+set x [expr {$itail_x - 5 * $pitch}]
+foreach net {FIRE MEM idle gain pull_gate} {
+    dict set cmp_trunks $net $x
+    set x [expr {$x + $pitch}]
+}
+set x [expr {$ith_x + $pitch}]
+foreach net {th_diode mem_out} {
+    dict set cmp_trunks $net $x
+    set x [expr {$x + $pitch}]
+}
+set cx1 [expr {$x + 0.3}]
+set cmp_left [expr {$itail_x - 5 * $pitch - 0.3}]
+
+# ROWS
+dict with comparator {}
+set rows [comparator_rows $cx1]
+set cx2 $cx1
+foreach name {top load clamp sink pmos} {
+    foreach segment [dict get $rows $name] {
+        set cx2 [expr {max($cx2, [lindex [segment_extent $segment] 1])}]
+    }
+}
+lassign [dict get $rows top] pair casmem casth
+lassign [segment_extent $pair] px1 px2
+
+set ctop [expr {$btop - 2.8}]
+set items [list \
+    {channel ""} \
+    [list row top [dict get $rows top]] \
+    [list channel ITAIL [list tap [list $px1 $px2] split 1]] \
+    [list row load [dict get $rows load]] \
+    {channel VSS} \
+    [list row clamp [dict get $rows clamp]] \
+    {channel VSS} \
+    [list row sink [dict get $rows sink]] \
+    {channel VSS} \
+    [list row pmos [dict get $rows pmos]] \
+    {channel VDD} \
+]
+set buses [stack $items $ctop $cx1 $cx2]
+set cbottom [dict get $buses _bottom]
+
+# CASCODE TAPS AND WELLS
+# Each cascode's well tap sits on the tap track of the pair's well and is tied to the source
+# drop that passes over it.
+set ytap [lindex [dict get $buses ITAIL] 0 0]
+lassign [dict get $buses _row_top] ytop halftop
+set welltop [expr {$ytop + $halftop}]
+set wellbottom [expr {$ytap - 0.39}]
+foreach segment [list $casmem $pair $casth] source {mem_drain ITAIL th_drain} {
+    lassign [segment_extent $segment] e1 e2
+    rect nwell [expr {$e1 - 0.18}] $wellbottom [expr {$e2 + 0.18}] $welltop
+    if {$source eq "ITAIL"} continue
+    tap nsd $ytap $e1 $e2
+    lassign $segment gen w l xc nets
+    set nf [segment_nf $segment]
+    for {set j 0} {$j <= $nf} {incr j} {
+        if {[lindex $nets $j] eq $source} {via1 [contact_x $xc $l $nf $j] $ytap}
+    }
+}
+lassign [dict get $buses _row_pmos] ypmos halfpmos
+set yvdd [lindex [dict get $buses VDD] 0 0]
+rect nwell [expr {$cx1 - 0.18}] [expr {$yvdd - 0.39}] [expr {$cx2 + 0.18}] [expr {$ypmos + $halfpmos}]
+
+# SMALL CAPACITORS
+# The pull-up and idle bypasses and the FIRE load lie over the rows. Each bottom plate reaches
+# its trunk on a metal3 spur, and each top plate leaves its square upwards on metal4, clear of
+# the bottom plate's via column, to a via stack on its trunk.
+set vss_x [expr {$cx2 + 0.6}]
+set vdd_x [expr {$cx2 + 0.6 + $pitch}]
+set cap_x [expr {($cx1 + $cx2) / 2.0}]
+set small [list \
+    [list cidle $cidle_w idle VDD [expr {$cbottom + 3.0}]] \
+    [list cpull $cpull_w pull_gate VDD [expr {$cbottom + 7.0}]] \
+    [list cfire $cfire_w VSS FIRE [expr {$cbottom + 12.0}]]]
+set ends [dict create MEM [list [expr {$cbottom - 0.3}]] FIRE [list [expr {$cbottom - 0.3}]] \
+    ITAIL [list [expr {$btop + 0.2}]] ICMP [list [expr {$btop + 0.2}]] ITH [list [expr {$btop + 0.2}]] \
+    VSS [list [expr {$cbottom - 0.3}] [expr {$btop + 0.6}]] VDD [list [expr {$cbottom - 0.3}]]]
+dict set cmp_trunks VSS $vss_x
+dict set cmp_trunks VDD $vdd_x
+foreach cap $small {
+    lassign $cap name w bottom top y
+    lassign [mim $name $cap_x $y $w] x1 y1 x2 y2
+    set bx [dict get $cmp_trunks $bottom]
+    set by [expr {$y - $w / 2.0 + 0.3}]
+    rect m3 [expr {min($bx - 0.3, $cap_x)}] [expr {$by - 0.2}] [expr {max($bx + 0.3, $cap_x)}] [expr {$by + 0.2}]
+    via2 $bx $by
+    dict lappend ends $bottom $by
+    set tx [dict get $cmp_trunks $top]
+    set ty [expr {$y2 + 0.8}]
+    rect m4 [expr {$x1 + 0.3}] [expr {$y2 - 1.0}] [expr {$x1 + 0.8}] [expr {$ty + 0.25}]
+    rect m4 [expr {min($tx, $x1 + 0.3)}] [expr {$ty - 0.25}] [expr {max($tx + 0.22, $x1 + 0.8)}] [expr {$ty + 0.25}]
+    via3 $tx $ty
+    via2 $tx $ty
+    rect m3 [expr {$tx - 0.3}] [expr {$ty - 0.3}] [expr {$tx + 0.3}] [expr {$ty + 0.3}]
+    dict lappend ends $top $ty
+}
+
+# TRUNKS
+dict for {net x} $cmp_trunks {
+    set span($net) [trunk $buses $net $x [expr {[dict exists $ends $net] ? [dict get $ends $net] : {}}]]
+}
+
+# R_TH
+# The segments stand side by side beside the bias, with one dummy strip at each edge whose ends
+# are both on VSS. An even segment count leaves ITH and VSS at the bottom, ITH on the left.
+set count [expr {$rth_segments + 2}]
+set rth_pitch 0.83
+set rth_x0 [expr {max($bdx + 41.98 + 1.0, $ith_x + 1.6)}]
+set rth_xc [expr {$rth_x0 + ($count - 1) * $rth_pitch / 2.0}]
+set rth_yc [expr {$btop + 0.3 + 22.43}]
+device rth res_xhigh_po_0p35 $rth_xc $rth_yc w $rth_w l $rth_l nx $count guard 0
+proc strip_x {i} {
+    return [expr {$::rth_x0 + $i * $::rth_pitch}]
+}
+set head_top [expr {$rth_yc + 21.0}]
+set head_bottom [expr {$rth_yc - 21.0}]
+
+# Segment k runs from its bottom head to its top head when k is odd.
+set last [expr {$count - 2}]
+for {set k 1} {$k < $last} {incr k} {
+    set y [expr {$k % 2 ? $head_top : $head_bottom}]
+    rect m1 [expr {[strip_x $k] - 0.125}] [expr {$y - 0.3}] [expr {[strip_x [expr {$k + 1}]] + 0.125}] [expr {$y + 0.3}]
+}
+set vss_end [expr {$last % 2 ? $head_top : $head_bottom}]
+rect m1 [expr {[strip_x $last] - 0.125}] [expr {$vss_end - 0.3}] [expr {[strip_x [expr {$last + 1}]] + 0.125}] [expr {$vss_end + 0.3}]
+
+# Dummy strips: both heads onto a side line in metal1.
+set left_line [expr {[strip_x 0] - 0.6}]
+set right_line [expr {[strip_x [expr {$count - 1}]] + 0.6}]
+foreach i [list 0 [expr {$count - 1}]] line [list $left_line $right_line] {
+    foreach y [list $head_top $head_bottom] {
+        rect m1 [expr {[strip_x $i] - 0.125}] [expr {$y - 0.3}] $line [expr {$y + 0.3}]
+    }
+    vwire m1 $line [expr {$head_bottom - 0.3}] [expr {$head_top + 0.3}] 0.14
+}
+
+# ITH and VSS leave the array from below: ITH on a metal3 track under the bias, VSS in
+# metal1 to the comparator's VSS trunk.
+set ith_track [expr {$btop - 0.6}]
+set ith_rx [strip_x 1]
+vwire m1 $ith_rx $ith_track [expr {$head_bottom - 0.3}] 0.14
+via1 $ith_rx $ith_track
+via2 $ith_rx $ith_track
+set vss_y [expr {$btop + 0.6}]
+vwire m1 $right_line $vss_y [expr {$head_bottom - 0.3}] 0.14
+hwire m1 $vss_y $right_line [expr {$vss_x + 0.18}]
+via1 $vss_x $vss_y
+
+# C_TH
+# The squares lie in one row over the bias rows, the right one ending over the edge of the bias
+# n-well. Their bottom plates merge into a metal3 shield on VSS, which reaches the side lines of
+# R_th, and the top plates join on a metal4 bar under them that drops to the ITH track.
+set cth_y [expr {$btop + 2.5 + $cth_w / 2.0}]
+set plate [expr {$cth_w / 2.0 + 0.93}]
+set cth_right [expr {$bdx + 36.6 - $plate}]
+set cth_step [expr {2 * $plate + 0.3}]
+set bar_y [expr {$btop + 1.6}]
+set tab_x [expr {$cth_right + $cth_w / 2.0 - 0.73 - 1.0}]
+for {set k 0} {$k < $cth_count} {incr k} {
+    set x [expr {$cth_right - $k * $cth_step}]
+    lassign [mim cth_$k $x $cth_y $cth_w] x1 y1 x2 y2
+    rect m4 [expr {$x1 + 0.3}] [expr {$bar_y - 0.25}] [expr {$x1 + 2.8}] [expr {$y1 + 1.0}]
+}
+set shield_x1 [expr {$cth_right - ($cth_count - 1) * $cth_step - $plate}]
+set shield_x2 [expr {$cth_right + $plate}]
+rect m3 $shield_x1 [expr {$cth_y - $cth_w / 2.0 - 0.2}] $shield_x2 [expr {$cth_y + $cth_w / 2.0 + 0.2}]
+rect m4 [expr {$shield_x1 + 0.93 - 0.73 + 0.3}] [expr {$bar_y - 0.25}] [expr {$tab_x + 0.25}] [expr {$bar_y + 0.25}]
+rect m4 [expr {$tab_x - 0.25}] [expr {$ith_track - 0.225}] [expr {$tab_x + 0.25}] [expr {$bar_y + 0.25}]
+via3 $tab_x $ith_track
+hwire m3 $ith_track [expr {$tab_x - 0.19}] [expr {$ith_rx + 0.19}] 0.15
+via2 $ith_x $ith_track
+
+set spur_y [expr {$btop + 4.5}]
+hwire m3 $spur_y [expr {$shield_x2 - 0.5}] [expr {$right_line + 0.2}] 0.3
+foreach line [list $left_line $right_line] {
+    via1 $line $spur_y
+    via2 $line $spur_y
+}
+
+# PORTS
+trunk_port MEM $span(MEM) bottom
+trunk_port FIRE $span(FIRE) bottom
+foreach net {ITAIL ICMP ITH} {trunk_port $net $span($net) top}
+trunk_port VDD $span(VDD) bottom
+trunk_port VSS $span(VSS) bottom
+
+
+load lif_refractory -force
+
 # LIF_CHANNEL
 # The synapse runs along the bottom, the membrane sits above its left part and the bias on
 # top. The comparator and the refractory stage go to the right of the membrane, under the
@@ -614,24 +1009,15 @@ trunk_port VSS $span(VSS) top
 
 load lif_channel -force
 
-proc place_block {cell x y} {
-    load $cell
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    load lif_channel
-    set dx [expr {$x - $x1 * 0.005}]
-    set dy [expr {$y - $y1 * 0.005}]
+proc place_block {cell dx dy} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent [um $dx] [um $dy]
-    return [list $dx $dy [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
 }
 
-lassign [place_block lif_synapse 0.5 0.5] sdx sdy swidth sheight
-set stop [expr {0.5 + $sheight}]
-lassign [place_block lif_membrane 0.5 [expr {$stop + 4.0}]] mdx mdy mwidth mheight
-set mtop [expr {$stop + 4.0 + $mheight}]
-lassign [place_block lif_bias 0.5 [expr {$mtop + 3.0}]] bdx bdy bwidth bheight
-set top [expr {$mtop + 3.0 + $bheight}]
+foreach cell {lif_synapse lif_membrane lif_bias lif_comparator lif_refractory} {
+    place_block $cell {*}[dict get $offset $cell]
+}
+set top [expr {$btop + $bheight}]
 
 # SUPPLY RAILS
 set vssx -1.2
