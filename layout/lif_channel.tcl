@@ -27,6 +27,13 @@ proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# The same cut with both pads along x, for the rail of a short gate just above its contacts.
+proc via1h {x y} {
+    rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
 # The same cut with its metal1 pad along y, for contacts at a pitch under 0.6 um.
 proc via1v {x y} {
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
@@ -210,7 +217,7 @@ proc row_rails {segments} {
                 lappend rails [list [lindex $gates $first] [gate_x $x $l $nf $middle] \
                     [expr {[gate_x $x $l $nf $first] - $l / 2.0 + 0.02}] \
                     [expr {[gate_x $x $l $nf [expr {$i - 1}]] + $l / 2.0 - 0.02}] \
-                    [expr {$w / 2.0 + [gate_contact_offset $gen]}]]
+                    [expr {$w / 2.0 + [gate_contact_offset $gen]}] [expr {$l < 0.26}]]
                 set first $i
             }
         }
@@ -239,11 +246,19 @@ proc place_row {name segments y side} {
         if {$dl eq ""} {set dl $::dummy_length}
         set nf [segment_nf $segment]
 
-        # Short gates of a single finger keep only the contact on the rail side, because the
-        # generator's other one is a metal1 island under the minimum area.
-        set heads {}
-        if {$l < 0.26} {set heads [expr {$side eq "down" ? {topc 0} : {botc 0}}]}
-        device ${name}_$k $gen $x $y w $w l $l nf $nf guard 0 {*}$heads
+        device ${name}_$k $gen $x $y w $w l $l nf $nf guard 0
+
+        # The generator's gate contact on a short finger carries a metal1 island under the
+        # minimum area (met1.6), so the one off the rail is widened along the row. Leaving it
+        # out instead would shift the device off its origin.
+        if {$l < 0.26} {
+            set off [expr {$w / 2.0 + [gate_contact_offset $gen]}]
+            set yo [expr {$side eq "down" ? $y + $off : $y - $off}]
+            for {set i 0} {$i < $nf} {incr i} {
+                set gx [gate_x $x $l $nf $i]
+                rect m1 [expr {$gx - 0.185}] [expr {$yo - 0.115}] [expr {$gx + 0.185}] [expr {$yo + 0.115}]
+            }
+        }
         if {$ends eq "left" || $ends eq "both"} {
             place_dummy ${name}_${k}_dl $gen $w $dl $y [contact_x $x $l $nf 0] left
         }
@@ -383,7 +398,7 @@ proc stack {items top x1 x2} {
                     lassign $rail rnet px
                     if {$rnet ne $net} continue
                     lappend xs $px
-                    lappend pending [list $px $yb [expr {$k + 1}] [lindex $rail 4]]
+                    lappend pending [list $px $yb [expr {$k + 1}] [lindex $rail 4] [lindex $rail 5]]
                 }
             }
             if {$net eq $tap} {
@@ -403,10 +418,10 @@ proc stack {items top x1 x2} {
     # Rail taps reach up from the rows placed after their channels.
     if {[info exists pending]} {
         foreach item $pending {
-            lassign $item px yb k strip
+            lassign $item px yb k strip fine
             set ys [expr {$rowy($k) + $strip}]
-            via1 $px $ys
-            vwire m2 $px [expr {$ys - 0.18}] [expr {$yb + 0.18}]
+            if {$fine} {via1h $px $ys} else {via1 $px $ys}
+            vwire m2 $px [expr {$ys - ($fine ? 0.13 : 0.18)}] [expr {$yb + 0.18}]
             via1 $px $yb
         }
     }
@@ -998,7 +1013,145 @@ trunk_port VDD $span(VDD) bottom
 trunk_port VSS $span(VSS) bottom
 
 
+
+# LIF_REFRACTORY
+# Drawn in the coordinates of lif_channel, in the slot left of the comparator. The PMOS row is
+# on top, two NMOS rows of the buffers, the timer and the latch follow, and the IREF mirror with
+# its four discharge units fills the bottom rows. Every short gate is a separate finger, and
+# the inner node of a series pair is a metal1 link between the two fingers.
+
 load lif_refractory -force
+
+set logic 0.15
+set pmos [list \
+    [list pfet_01v8 0.84 $logic {VDD fire_b} {FIRE} none] \
+    [list pfet_01v8 0.84 $logic {VDD fire_buf} {fire_b} none] \
+    [list pfet_01v8 0.42 $logic {VDD =latch_mid} {fire_buf} none] \
+    [list pfet_01v8 0.42 $logic {=latch_mid qb} {q} none] \
+    [list pfet_01v8 0.84 $logic {VDD qb} {armed} none] \
+    [list pfet_01v8 0.84 $logic {VDD q} {qb} none] \
+    [list pfet_01v8 0.84 $logic {VDD spike_b} {q} none] \
+    [list pfet_01v8 1 $logic {VDD SPIKE} {spike_b} none] \
+    [list pfet_01v8 1 $logic {VDD SPIKE} {spike_b} none] \
+    [list pfet_01v8 0.42 $logic {VDD =time_mid} {fire_buf} none] \
+    [list pfet_01v8 0.42 $logic {=time_mid timing} {q} none] \
+    [list pfet_01v8 0.42 $logic {VDD =sense_1} {timing} none] \
+    [list pfet_01v8 0.42 $logic {=sense_1 =sense_2} {timing} none] \
+    [list pfet_01v8 0.42 $logic {=sense_2 expired} {timing} none] \
+    [list pfet_01v8 0.84 $logic {VDD armed} {expired} none] \
+]
+set buffers [list \
+    [list nfet_01v8 0.42 $logic {VSS fire_b} {FIRE} none] \
+    [list nfet_01v8 0.42 $logic {VSS fire_buf} {fire_b} none] \
+    [list nfet_01v8 0.42 $logic {VSS q} {qb} none] \
+    [list nfet_01v8 0.42 $logic {VSS spike_b} {q} none] \
+    [list nfet_01v8 1 $logic {VSS SPIKE} {spike_b} none] \
+    [list nfet_01v8 0.7 $logic {VSS expired} {timing} none] \
+    [list nfet_01v8 0.7 $logic {VSS expired} {timing} none] \
+    [list nfet_01v8 0.42 $logic {VSS armed} {expired} none] \
+]
+set timer [list \
+    [list nfet_01v8 0.42 $logic {sink timing} {fire_buf} none] \
+    [list nfet_01v8 0.42 $logic {timing sink} {q} none] \
+    [list nfet_01v8 0.42 $logic {sink VDD} {spike_b} none] \
+    [list nfet_01v8 0.42 $logic {timing flush_mid} {expired} none] \
+    [list nfet_01v8 0.42 $logic {flush_mid VSS} {fire_buf} none] \
+    [list nfet_01v8 0.42 $logic {VSS flush_mid} {q} none] \
+    [list nfet_01v8 0.42 $logic {qb latch_arm} {armed} none] \
+    [list nfet_01v8 0.42 $logic {latch_arm latch_en} {fire_buf} none] \
+    [list nfet_01v8 0.42 $logic {latch_en latch_arm} {q} none] \
+    [list nfet_01v8 1 $logic {VSS latch_en} {IREF} none] \
+    [list nfet_01v8 1 $logic {latch_en VSS} {IREF} none] \
+    [list nfet_01v8 1 $logic {VSS latch_en} {IREF} none] \
+    [list nfet_01v8 1 $logic {latch_en VSS} {IREF} none] \
+    [list nfet_01v8 0.5 0.5 {VSS MEM reset_mid VSS} {SPIKE FIRE expired} none] \
+]
+
+# TRUNK POSITIONS
+# Trunks that reach the bottom are outermost, so that the mirror rows can run under the others.
+set long {VSS VDD MEM SPIKE sink}
+set short {fire_b fire_buf q qb timing expired armed spike_b}
+set ref_trunks [dict create]
+set x 50.6
+foreach net [concat $long $short] {
+    dict set ref_trunks $net $x
+    set x [expr {$x + $pitch}]
+}
+set rx1 [expr {$x + 0.3}]
+set mx1 [expr {[dict get $ref_trunks sink] + 0.8}]
+
+set pmos [pack $rx1 0.27 $pmos]
+set buffers [pack $rx1 0.27 $buffers]
+set timer [pack $rx1 0.27 $timer]
+set mirror_1 [pack $mx1 0.3 [list [list nfet_01v8 0.42 8 {IREF VSS sink} {IREF IREF} none]]]
+set mirror_2 [pack $mx1 0.3 [list [list nfet_01v8 0.42 8 {sink VSS sink} {IREF IREF} none]]]
+set mirror_3 [pack $mx1 0.3 [list [list nfet_01v8 0.42 8 {sink VSS} {IREF} none]]]
+set rx2 $rx1
+foreach row [list $pmos $buffers $timer $mirror_1 $mirror_2 $mirror_3] {
+    foreach segment $row {set rx2 [expr {max($rx2, [lindex [segment_extent $segment] 1])}]}
+}
+dict set ref_trunks FIRE [expr {$rx2 + 0.6}]
+dict set ref_trunks IREF [expr {$rx2 + 0.6 + $pitch}]
+
+set rtop [expr {$btop - 0.4}]
+set items [list \
+    {channel ""} \
+    [list row pmos $pmos] \
+    {channel VDD {split 1}} \
+    [list row buffers $buffers] \
+    {channel VSS {split 1}} \
+    [list row timer $timer] \
+    {channel VSS {split 1}} \
+    [list row mirror_1 $mirror_1] \
+    {channel VSS} \
+    [list row mirror_2 $mirror_2] \
+    {channel VSS} \
+    [list row mirror_3 $mirror_3] \
+    {channel VSS} \
+]
+set buses [stack $items $rtop $rx1 $rx2]
+set rbottom [dict get $buses _bottom]
+
+lassign [dict get $buses _row_pmos] ypmos halfpmos
+set yvdd [lindex [dict get $buses VDD] 0 0]
+rect nwell [expr {$rx1 - 0.18}] [expr {$yvdd - 0.39}] [expr {$rx2 + 0.18}] [expr {$ypmos + $halfpmos}]
+
+# TIMING CAPACITOR
+# Over the mirror rows: the bottom plate reaches the VSS trunk on a metal3 spur and the top plate
+# leaves upwards on metal4 to a via stack on the timing trunk.
+set ends [dict create]
+lassign [dict get $buses _row_mirror_2] ymirror
+set cap_x [expr {$mx1 + 6.0}]
+lassign [mim ctime $cap_x $ymirror 2] x1 y1 x2 y2
+set bx [dict get $ref_trunks VSS]
+set by [expr {$ymirror - 0.7}]
+rect m3 [expr {$bx - 0.3}] [expr {$by - 0.2}] $cap_x [expr {$by + 0.2}]
+via2 $bx $by
+set tx [dict get $ref_trunks timing]
+set ty [expr {$y2 + 0.8}]
+rect m4 [expr {$x1 + 0.3}] [expr {$y2 - 1.0}] [expr {$x1 + 0.8}] [expr {$ty + 0.25}]
+rect m4 [expr {$tx - 0.22}] [expr {$ty - 0.25}] [expr {$x1 + 0.8}] [expr {$ty + 0.25}]
+via3 $tx $ty
+via2 $tx $ty
+rect m3 [expr {$tx - 0.3}] [expr {$ty - 0.3}] [expr {$tx + 0.3}] [expr {$ty + 0.3}]
+dict set ends timing [list $ty]
+
+# TRUNKS AND PORTS
+set fire_y [expr {$cbottom - 0.3}]
+foreach net $long {dict lappend ends $net [expr {$rbottom - 0.3}]}
+dict lappend ends FIRE $fire_y
+dict lappend ends IREF [expr {$btop - 1.1}]
+dict for {net list} $buses {
+    if {[string index $net 0] ne "_" && [llength $list] > 1 && ![dict exists $ref_trunks $net] && $net ni {VSS VDD}} {
+        error "lif_refractory: $net has [llength $list] buses and no trunk"
+    }
+}
+dict for {net x} $ref_trunks {
+    set span($net) [trunk $buses $net $x [expr {[dict exists $ends $net] ? [dict get $ends $net] : {}}]]
+}
+foreach net $long {trunk_port $net $span($net) bottom}
+trunk_port FIRE $span(FIRE) bottom
+trunk_port IREF $span(IREF) top
 
 # LIF_CHANNEL
 # The synapse runs along the bottom, the membrane sits above its left part and the bias on
