@@ -1117,10 +1117,10 @@ set yvdd [lindex [dict get $buses VDD] 0 0]
 rect nwell [expr {$rx1 - 0.18}] [expr {$yvdd - 0.39}] [expr {$rx2 + 0.18}] [expr {$ypmos + $halfpmos}]
 
 # TIMING CAPACITOR
-# Over the mirror rows: the bottom plate reaches the VSS trunk on a metal3 spur and the top plate
+# Over the first mirror row: the bottom plate reaches the VSS trunk on a metal3 spur and the top plate
 # leaves upwards on metal4 to a via stack on the timing trunk.
 set ends [dict create]
-lassign [dict get $buses _row_mirror_2] ymirror
+lassign [dict get $buses _row_mirror_1] ymirror
 set cap_x [expr {$mx1 + 6.0}]
 lassign [mim ctime $cap_x $ymirror 2] x1 y1 x2 y2
 set bx [dict get $ref_trunks VSS]
@@ -1215,6 +1215,46 @@ foreach net {LK0 LK1 LK2} k {0 1 2} {
     hwire m1 $y $x1 $x
     pin_label $net m1 $x1 [expr {$y - 0.13}] [expr {$x1 + 0.5}] [expr {$y + 0.13}]
 }
+
+# COMPARATOR AND REFRACTORY
+# ITAIL, ICMP and ITH reach the bias pins on the comparator's own trunks. IREF drops from its
+# bias pin onto a metal3 track over the comparator's trunks, FIRE crosses between the two
+# blocks in metal3 at the foot of their trunks, and MEM, VSS, VDD and SPIKE run in metal3
+# through the gap under the membrane, below C_m by more than 1.34 um.
+set iref_track [expr {$btop - 1.3}]
+set ref_iref_x [dict get $ref_trunks IREF]
+vwire m2 $iref_x [expr {$iref_track - 0.19}] [expr {$btop + 0.2}]
+jumper $iref_x $ref_iref_x $iref_track
+
+jumper [dict get $ref_trunks FIRE] [dict get $cmp_trunks FIRE] $fire_y
+
+set mem_track [expr {$stop + 0.5}]
+set vss_track [expr {$stop + 1.9}]
+set vdd_track [expr {$stop + 2.6}]
+set spike_track [expr {$stop + 3.3}]
+set cmp_mem_x [dict get $cmp_trunks MEM]
+vwire m2 $cmp_mem_x [expr {$mem_track - 0.19}] [expr {$fire_y + 0.2}]
+jumper [expr {$sdx + 15.6}] $cmp_mem_x $mem_track
+via2 [dict get $ref_trunks MEM] $mem_track
+foreach net {VSS VDD} rail [list $vssx $vddx] y [list $vss_track $vdd_track] {
+    set x [dict get $cmp_trunks $net]
+    vwire m2 $x [expr {$y - 0.19}] [expr {$fire_y + 0.2}]
+    jumper $rail $x $y
+    via2 [dict get $ref_trunks $net] $y
+}
+set right [expr {$sdx + 56.58}]
+set x [dict get $ref_trunks SPIKE]
+jumper $x $x $spike_track
+rect m3 $x [expr {$spike_track - 0.15}] $right [expr {$spike_track + 0.15}]
+pin_label SPIKE m3 [expr {$right - 0.5}] [expr {$spike_track - 0.15}] $right [expr {$spike_track + 0.15}]
+
+# SUBSTRATE TAP
+# VSS is tied to the substrate here as well as in every block, with a labelled tap under the rail.
+set y [expr {$stop + 1.0}]
+tap psd $y [expr {$vssx - 0.45}] [expr {$vssx + 0.45}]
+via1 $vssx $y
+box values [um [expr {$vssx - 0.3}]] [um [expr {$y - 0.1}]] [um [expr {$vssx + 0.3}]] [um [expr {$y + 0.1}]]
+label VSS c m1
 
 # CHANNEL PINS
 set x [expr {$sdx + 54.6}]
