@@ -27,9 +27,11 @@ area:
 	$(PYTHON) -m lif.area cells/lif_bias.spice cells/lif_synapse.spice cells/lif_membrane.spice \
 		cells/lif_comparator.spice cells/lif_refractory.spice
 
-# The layout is a build product of the Tcl script, written to build/layout/.
+# The layout is a build product of the Tcl script, written to build/layout/. Magic exits with 0
+# when the script stops on an error, so the target checks that the GDS was written.
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lif_channel.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lif_channel.tcl </dev/null
+	@test -f build/layout/lif_channel.gds || { echo "layout: build/layout/lif_channel.gds was not written" >&2; exit 1; }
 
 # The plot is committed as doc/plots/layout.png, made by this target from the GDS of the layout.
 layout_png: layout

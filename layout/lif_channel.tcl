@@ -850,7 +850,7 @@ foreach name {top load clamp sink pmos} {
 lassign [dict get $rows top] pair casmem casth
 lassign [segment_extent $pair] px1 px2
 
-set ctop [expr {$btop - 2.8}]
+set ctop [expr {$btop - 1.8}]
 set items [list \
     {channel ""} \
     [list row top [dict get $rows top]] \
@@ -866,6 +866,12 @@ set items [list \
 ]
 set buses [stack $items $ctop $cx1 $cx2]
 set cbottom [dict get $buses _bottom]
+
+# The comparator grows downwards from under the bias. Below it run the FIRE crossing and the
+# metal3 tracks under the membrane, which larger devices must not reach.
+if {$cbottom < $stop + 4.3} {
+    error "lif_comparator reaches y = $cbottom um, below the slot; move rows or devices"
+}
 
 # CASCODE TAPS AND WELLS
 # Each cascode's well tap sits on the tap track of the pair's well and is tied to the source
