@@ -84,3 +84,29 @@ The timer trips on a slow ramp, and with a 50 ns largest step the latch sometime
 ## A one-shot can lock the channel
 
 A one-shot that re-arms only when FIRE falls never fires again if FIRE stays high after a pulse, and MEM then runs up under a FIRE that never falls. FIRE now also holds MEM at VSS through a second reset NMOS while the timer is empty. At a crossing the timer is armed and that path is off.
+
+## Layout: ITAIL tap bus through the cascode well taps
+
+The first LVS of lif_comparator found mem_drain and th_drain shorted to ITAIL. The cascode well taps sat on the tap track of the pair's well, left and right of the ITAIL tap, and the trunk stretched the ITAIL tap's metal1 along that track to the ITAIL trunk on the left, through the mem_drain tap. Both cascodes now sit right of the pair, so the ITAIL track runs out to the left over nothing but the pair's well.
+
+## Layout: short gate contacts under the metal1 minimum area
+
+Every 0.15 um finger failed met1.6 at the gate contact off the rail, whose metal1 from the generator is 0.29 x 0.23 um (0.067 um2 against 0.083). Drawing the finger with that contact left out (`botc 0`) moved the diffusion 0.18 um off the device origin, which the row code assumes is its centre. The unused contact's metal1 is now widened to 0.37 um along the row.
+
+## Layout: vias of drops and rails meeting end to end
+
+Two kinds of met2.2 errors came from vias 0.04 to 0.125 um apart in y. A drop to the lowest bus fed from above ends 0.04 um above a rail tap to the highest bus fed from below, and on a 0.42 um NMOS with a 0.15 um gate the rail via at the gate contact ends 0.125 um above the drop via at the centre of its drain, 0.22 um to the side. Split channels now leave 0.14 um more between their two groups of buses, and the rail vias of short gates have their metal2 pad along the row (0.26 um tall), which leaves 0.175 um.
+
+## Layout: a rail to the tap crossing the whole channel
+
+The leak device's gate is on VSS, so its rail went up to the VSS tap at the top of the channel and ran alongside every drop from the clamp row above (met2.2). Its gate is now tied to its source over the finger in metal1 and has no rail.
+
+## Layout: smaller slips in the comparator and refractory
+
+- The metal3 pads of the via stacks on the small MIMs' top plates were under the 0.24 um2 minimum (met3.6). Each stack has a 0.6 x 0.6 um metal3 pad.
+- Magic exits with 0 when the layout script stops on an error, so `make layout` passed with nothing written. The target now checks that the GDS exists.
+- With a pair of two 8 um fingers a side the comparator reached the FIRE crossing and the supply tracks under the slot, and LVS found FIRE shorted to VDD. The script now stops when the comparator grows below the slot.
+
+## Layout: MIM self-coupling of C_TH
+
+A Magic extraction of single generated squares gave 55.3 fF between the plates of a 25 um square, besides the device, for the same reason as the C_m squares above (18.0 fF at 14 um). The two C_TH squares therefore carry about 111 fF from ITH to VSS in the extracted channel, 4.4% of C_TH. This has not been simulated.

@@ -1,32 +1,41 @@
 # Layout
 
-The layout is drawn by one Magic Tcl script, layout/lif_channel.tcl, which places the kit's device generators (`magic::gencell`) and wires them by hand. `make layout` runs it in batch Magic and writes build/layout/lif_channel.mag and lif_channel.gds, with every block cell and generated device beside them. Nothing under build/ is committed. `make layout_png` also renders doc/plots/layout.png from the GDS with KLayout.
+The layout is drawn by one Magic Tcl script, layout/lif_channel.tcl, which places the kit's device generators (`magic::gencell`) and wires them by hand. `make layout` runs it in batch Magic and writes build/layout/lif_channel.mag and lif_channel.gds, with every block cell and generated device beside them. Nothing under build/ is committed. `make layout_png` also renders doc/plots/layout.png from the GDS with KLayout. Magic exits with 0 when the script stops on an error, so `make layout` fails when no GDS was written.
 
-This first cut draws lif_bias, lif_synapse and lif_membrane, each as its own cell named as its subcircuit, and the top cell lif_channel, which places them and holds the wiring between them. The comparator and the refractory stage are not drawn yet, and their place is kept free.
+Every block is its own cell, named as its subcircuit, and the top cell lif_channel places the five blocks and holds the wiring between them. The bias and the comparator are drawn to their revised schematics, with eight ITAIL units and one ICMP unit in the bias and C_TH as two 25 um squares, which are not yet in cells/ (see Checks).
 
-![Layout of the first cut](plots/layout.png)
+![Layout of the channel](plots/layout.png)
 
 ## How a block is drawn
 
 Every block is a stack of rows of generated MOS devices, with guard rings off and gate contacts on both sides of each finger.
 
 - A row holds one or more devices with their fingers in line. Source and drain contacts go down in metal2 to metal1 buses in the channel below the row, and a metal1 rail along the upper gate contacts goes up to a bus in the channel above.
-- Each channel starts with a tap strip that is also its supply bus: an n-tap on VDD inside the n-well and a p-tap on VSS outside it. Every diffusion is within a few um of a tap.
+- Each channel starts with a tap strip that is also its supply bus: an n-tap on the well's net inside an n-well and a p-tap on VSS outside it. Every diffusion is within a few um of a tap.
 - Buses end on metal2 trunks beside the rows. Block ports are labels on the trunk ends.
-- End dummies are separate 1 um devices that share the end diffusion of their row. Gate, source and drain are all tied to the net of that diffusion, so LVS drops them and the schematics need no entry for them.
-- Wide devices are drawn as fingers of the same length, which LVS merges: the 8 um cascodes as 8 x 1 um (NMOS) or 4 x 2 um (PMOS), XPTHC as 4 x 3 um and XPVBCD as 3 x 3 um.
-- MIM squares have their bottom plate on metal3 and their top plate on metal4. Under a plate we wire only in li1, metal1 and metal2, and each plate leaves sideways through a via stack at least 1.34 um from the MIM layer.
+- End dummies are separate devices that share the end diffusion of their row. Gate, source and drain are all tied to the net of that diffusion, so LVS drops them and the schematics need no entry for them.
+- Wide devices are drawn as fingers of the same length, which LVS merges.
+- MIM squares have their bottom plate on metal3 and their top plate on metal4. Under a plate we wire only in li1, metal1 and metal2, and each plate leaves sideways or upwards through a via stack at least 1.34 um from the MIM layer.
+
+Two more rules serve the short-channel logic of the comparator and the refractory.
+
+- A gate of 0.15 um is drawn as a single finger, because the generator interleaves the gate contacts of several short fingers. A series pair keeps its inner node off the buses: the two fingers are joined by a metal1 link at the row centre (nets named `=...` in the script).
+- A channel can be split, which gives a net fed from both sides one bus for each side, 0.14 um further apart than usual. The drops from above and the rails from below then never run alongside each other or meet end to end. The trunk joins the two buses.
 
 ## Blocks
 
-Sizes are the bounding boxes of the block cells in build/layout, read in Magic.
+Sizes are the bounding boxes of the block cells in build/layout, read in Magic. The areas are the figures of the LVS run in Checks.
 
 | Block | Size (um) | Area (um2) | Contents |
 |---|---|---|---|
-| lif_bias | 80.6 x 40.2 | 3242 | nine rows of 0.42/17 PMOS pairs, the VBC sink row, the cascode row, VBP bypass MIM |
+| lif_bias | 80.6 x 45.5 | 3666 | eleven rows of 0.42/17 PMOS units, the VBC sink row, the cascode row, VBP bypass MIM |
 | lif_synapse | 100.4 x 20.9 | 2100 | two PMOS rows with their cascodes, two NMOS rows with the self-cascode tops |
 | lif_membrane | 48.5 x 30.2 | 1462 | eight rows of leak units with the leg switches, C_m over them, ILK bypass MIM |
-| lif_channel, first cut | 103.4 x 98.8 | 10214 | the three blocks, the supply rails and a free slot for the comparator and refractory |
+| lif_comparator | 77.0 x 75.0 | 5789 | rows of 22.3 x 28.1 um in the slot, R_th beside the bias, C_TH over the bias rows |
+| lif_refractory | 24.0 x 36.4 | 875 | one PMOS row, two NMOS rows, three rows of the IREF mirror, the timing MIM |
+| lif_channel | 103.4 x 104.1 | 10758 | the five blocks, the supply rails and the wiring between the blocks |
+
+The comparator's bounding box spans C_TH and R_th, so its area counts part of the bias.
 
 ### lif_bias
 
@@ -40,20 +49,42 @@ The rows run from top to bottom as follows. Each PMOS row of two units shares it
 | 3 | ILK, feed | leak_mirror, vbn |
 | 4 | diode, diode | IBIAS |
 | 5 | ITH, ITH | th_mirror |
-| 6, 7 | ITAIL, ITAIL | ITAIL |
-| 8 | ICMP, ICMP | ICMP |
-| 9 | IREF and the VBC stack, sharing VDD | IREF, vbc_stack |
+| 6 to 9 | ITAIL, ITAIL | ITAIL |
+| 10 | the VBC stack, in the right half of the row | vbc_stack |
+| 11 | ICMP and IREF, sharing VDD | ICMP, IREF |
 | cascodes | XPTHC, XPLEAKC, XPVBCD | ITH, ILK, VBC |
 
-The diode and ITH units are in common centroid about row 3 in both directions, and ILK sits in that centre row. The ITAIL, ICMP and IREF units and the ITH cascode are in the lower rows, which face the comparator slot, and their outputs leave the bottom edge on short trunks. The 8 x 8 um VBP bypass sits over the left end of the rows with its bottom plate on VDD.
+The diode and ITH units are in common centroid about row 3 in both directions, and ILK sits in that centre row. The ITAIL, ICMP and IREF units fill the lowest rows, on the same VBP line and VDD, straight above the comparator and the refractory. Their outputs, and ITH, leave the bottom edge on short trunks at x = 79.1, 79.7, 80.3 and 80.9 in lif_channel. The 8 x 8 um VBP bypass sits over the left end of the rows with its bottom plate on VDD.
 
 ### lif_synapse
 
-The PMOS rows are on top in one n-well and the NMOS rows below them. Each pair is drawn as ABBA over BAAB in two rows of four fingers, so each half is in common centroid and the halves cross. The rows are separate diffusions with their own end dummies, which are shorted to the drain they share. The self-cascode tops and the PMOS cascodes sit at the right end of their rows. The gate line of each pair (pgate, IIN) runs in the channel between its two rows: the upper row's rail runs along its lower gate contacts and the lower row's along its upper ones, and both drop onto one bus in the middle.
+The PMOS rows are on top in one n-well and the NMOS rows below them. Each pair is drawn as ABBA over BAAB in two rows of four fingers, so each half is in common centroid and the halves cross. The rows are separate diffusions with their own end dummies, which are shorted to the drain they share. The self-cascode tops and the PMOS cascodes sit at the right end of their rows. The gate line of each pair (pgate, IIN) runs in the channel between its two rows.
 
 ### lif_membrane
 
 The 32 leak units are drawn as eight rows of four on the ILK line, because one row of 32 units of 8 um would be 265 um long. The rows hold the diode, leg 2, leg 1 with two diode units, and leg 0 with three diode units, and the three leg switches sit at the right of the leg 0 row. C_m is four 14 um squares over the rows, and their bottom plates merge into one metal3 shield on VSS. The 5 x 5 um ILK bypass sits at the top right.
+
+### lif_comparator
+
+The rows stand in the slot right of the refractory, directly under the bias outputs. From top to bottom they are:
+
+| Row | Devices | Wells |
+|---|---|---|
+| top | the input pair as ABBA ABBA, 8 fingers of 4/0.5 with 0.5 um end dummies on mem_drain; XPCASMEM as 2 fingers of 2/0.5; XPCASTH | three n-wells, tied to ITAIL, mem_drain and th_drain, 1.34 um apart |
+| load | XNLOADO and XNLOADD sharing VSS, XNPULL | |
+| clamp | XNCLAMP and the eight gain copies in one diffusion, XNINV1, XNINV2 | |
+| sink | XNLEAK as 2 fingers of 1.5/0.15 with the gate tied to VSS over the finger, the ICMP diodes and XNSINK in one diffusion | |
+| PMOS | XPPULLD and XPPULL, XPINV1, XPINV2 | VDD |
+
+Each cascode's n-tap sits on the tap track of the pair's well, beside the ITAIL tap, and is tied to the source drop that passes over it. The cascodes are right of the pair, so the ITAIL tap track runs out to the left without crossing their taps. ITAIL, ICMP and ITH leave on trunks that run straight up into the bias pins above them, and FIRE and MEM leave on trunks at the left, next to the refractory.
+
+R_th stands beside the bias (x = 82.5 to 91.6): the ten 0.35/40.7 segments side by side at a 0.83 um pitch, with one dummy strip at each edge whose heads are both on VSS. ITH and the VSS end are at the bottom, ITH on the left. C_TH is two 25 um squares in one row over the bias rows (x = 21.7 to 75.7). Their bottom plates form one metal3 shield on VSS, which reaches the side lines of R_th on a metal3 spur, and their top plates join on a metal4 bar that drops to a metal3 ITH track at y = 58.0. That track ties C_TH, the ITH trunk and R_th. XCPULL, XCIDLE and XCFIRE lie over the rows, each bottom plate on a metal3 spur to its trunk and each top plate leaving upwards on metal4.
+
+The device sizes sit in one dictionary (`comparator`) at the head of the block, and the rows are built from it. A scratch copy with pair fingers of 4.5 um, load widths of 2.5 um, sink lengths of 2.5 um and six gain copies, all at once, came out DRC-clean and matched against a schematic changed to suit. The comparator grows downwards from under the bias, and the script stops with an error when it would reach the tracks below the slot (a pair of two 8 um fingers a side does).
+
+### lif_refractory
+
+The PMOS row is on top, in one n-well, followed by the buffer row (the NMOS of the FIRE buffer, the latch output, the SPIKE buffer, XNSENSE and XNARM), the timer row (steering, flush, latch set and hold, XNENABLE as four 1 um fingers, and the three reset devices in one diffusion) and three rows of the IREF mirror (the diode with one unit, two units, one unit). XPOUT is two 1 um fingers and XNSENSE two of 0.7 um. The inner nodes time_mid, latch_mid and both sense nodes are metal1 links. The channels under the PMOS row and the two NMOS rows are split. The 2 x 2 um timing MIM lies over the first mirror row. Trunks that reach the bottom (VSS, VDD, MEM, SPIKE, sink) are outermost, so the mirror rows run under the other trunks.
 
 ## Floorplan of the channel
 
@@ -63,46 +94,65 @@ Coordinates are in um in lif_channel, with the origin at the lower left of the b
 |---|---|---|
 | lif_synapse | 0.5 to 100.9 | 0.5 to 21.4 |
 | lif_membrane | 0.5 to 49.0 | 25.4 to 55.6 |
-| lif_bias | 0.5 to 81.1 | 58.6 to 98.8 |
-| free for the comparator and refractory | 51 to 100.9 | 25.4 to 58.6 |
-| free beside the bias | 81.5 to 100.9 | 58.6 to 98.8 |
+| lif_bias | 0.5 to 81.1 | 58.6 to 104.1 |
+| lif_refractory | 50.3 to 74.3 | 21.7 to 58.1 |
+| lif_comparator rows | 76.3 to 98.6 | 28.7 to 56.8 |
+| R_th | 82.5 to 91.6 | 58.9 to 103.7 |
+| C_TH | 21.7 to 75.7 | 60.9 to 86.3 |
 
-The comparator and the refractory stage go into the free slot right of the membrane.
+The wiring between the blocks:
 
-- ITAIL, ICMP, IREF and ITH leave the bias bottom edge at x = 79.1, 79.7, 80.3 and 80.9 (y = 58.6), straight above the slot.
-- MEM runs in metal3 at y = 21.9 from the synapse output (x = 59.9) to the membrane trunk (x = 47.0). The comparator and the reset device can tap it below the slot.
-- VBC runs down at x = 50.0 between the membrane and the slot, and crosses to the synapse at y = 22.6.
-- C_TH can go over the bias rows, whose metal3 and metal4 are free from x = 15 to 81. There it sits next to the slot, which keeps VTH short.
+- ITAIL, ICMP and ITH: the comparator's trunks overlap the bias pins.
+- IREF: a metal2 drop from the bias pin to a metal3 track at y = 57.3, over the comparator's trunks, to the refractory's IREF trunk.
+- FIRE: metal3 at y = 28.9 between the foot of the comparator's FIRE trunk and the refractory's.
+- MEM: the metal3 track at y = 21.9 from the membrane trunk (x = 47.0) past the synapse output (x = 59.9) and the refractory's MEM trunk to the comparator's MEM trunk (x = 77.1).
+- VBC runs down at x = 50.0 between the membrane and the refractory and crosses to the synapse at y = 22.6.
+- VSS, VDD and SPIKE: metal3 tracks at y = 23.3, 24.0 and 24.7 in the gap under the membrane. The supply tracks run from the rails to the comparator, more than 1.34 um below C_m, and SPIKE runs from the refractory to its pin on the right edge.
+
+## Ports of lif_channel
+
+Every port is a label on metal in the top cell.
+
+| Port | Layer | Place |
+|---|---|---|
+| IIN | metal2 | bottom edge, x = 98.9 |
+| IBIAS | metal2 | top edge, x = 1.9 |
+| LK0, LK1, LK2 | metal1 | left edge, y = 23.8, 24.3, 24.8 |
+| SPIKE | metal3 | right edge, y = 24.7 |
+| VDD, VSS | metal2 | top of the rails, x = -0.5 and -1.2 |
+
+VSS is tied to the substrate by the p-taps of every block and by a p-tap in the top cell under the VSS rail at y = 22.4, which carries a VSS label. Every n-well has its own tap: VDD in the bias, synapse, comparator and refractory, and ITAIL, mem_drain and th_drain for the pair and the two cascodes.
 
 ## Checks
 
-Each block was checked with a scratch configuration of kind analog that lists the block alone, with `layout` set to its .mag and `mag_path` to build/layout. LVS ran against copies of the schematics without the estimated wire loads (the Cw_ lines), because signoff refuses ideal elements in a schematic it matches.
+The channel was checked with a scratch configuration of kind analog, build/channel.toml, which lists the five blocks and lif_channel with the three corners of the channel, `layout = "build/layout/{cell}.mag"` and `mag_path = ["build/layout"]`. LVS ran against copies of the schematics in build/cells without the estimated wire loads (the Cw_ lines), because signoff refuses ideal elements in a schematic it matches. The copies of lif_bias and lif_comparator are the revised schematics (eight ITAIL units and one ICMP unit, C_TH as two 25 um squares), which differ from cells/lif_bias.spice and cells/lif_comparator.spice on this branch.
 
 | Check | Command | Result | Time |
 |---|---|---|---|
-| build | `make layout` | writes build/layout | 0.8 s |
-| lif_bias | `signoff run CONFIG --only drc,lvs` | DRC pass (Magic full rules and the KLayout deck), LVS pass | 6 s |
-| lif_synapse | as above | DRC pass, LVS pass | 5 s |
-| lif_membrane | as above | DRC pass, LVS pass | 7 s |
-| lif_channel | `signoff run CONFIG --only drc` | DRC pass | 8 s |
-| lif_channel wiring | `signoff extract CONFIG lif_channel` | match against a scratch netlist of the three blocks alone | 3 s |
-| extraction | `signoff extract CONFIG CELL` | 1 to 3 s per block | |
+| build | `make layout` | writes build/layout | 1.5 s |
+| DRC, six cells | `signoff run build/channel.toml --only drc,lvs` | pass, Magic full rules and the kit's KLayout deck on one thread | 13 s |
+| LVS, six cells | as above | pass; lif_channel matches uniquely with 133 devices and 73 nets | 4 s |
+| extraction | `signoff extract build/channel.toml lif_channel` | writes build/extracted/lif_channel.spice | 4 s |
+| plot | `make layout_png` | writes doc/plots/layout.png | 1.7 s |
 
-The channel is not matched against cells/lif_channel.spice yet, since its comparator and refractory stage are not drawn. Density and antenna rules were not run.
+The planted fault tests/faults/untied_cascode_wells.patch leaves out the cuts that tie the two cascode well taps to their sources. Applied to a copy, it fails LVS on lif_comparator and lif_channel (two floating well nets) and passes DRC. It is not listed in a signoff configuration yet. Density and antenna rules were not run, and the extracted channel has not been simulated.
 
 ## Extracted wiring
 
-Magic's capacitance (parasitics "c") from `signoff extract` of the three-block top cell, summed over all neighbours of a net.
+Magic's capacitance (parasitics "c") from the extraction above, summed over all neighbours of a net, from the extracted layout.
 
-| Net | Extracted (fF) | Estimate in the schematic (fF) |
-|---|---|---|
-| MEM | 97 | 20 |
-| VBC | 72 | 5 |
-| ILK | 189 | 5 |
-| pgate | 65 | 3 |
-| ICMP (bias part) | 10 | 3 |
-| ITH (bias part) | 9 | 5 |
-| ITAIL (bias part) | 19 | 3 |
-| IREF (bias part) | 16 | 3 |
+| Net | Extracted (fF) | Of which MIM self-coupling (fF) | Estimate in the schematic (fF) |
+|---|---|---|---|
+| MEM | 117 | 72 | 20 |
+| ITH (VTH) | 140 | 111 | 5 |
+| ICMP | 31 | | 3 |
+| ITAIL | 58 | | 3 |
+| IREF | 39 | | 3 |
+| FIRE | 26 | 2 | 2, besides the 32 fF XCFIRE |
+| timing node of the refractory | 21 | 0.5 | 1 |
+| gain node | 20 | | 1 |
+| mem_drain, th_drain | 11, 9 | | 1, 1 |
+| VBC | 84 | | 5 |
+| ILK | 190 | | 5 |
 
-Most of the gate-line load comes from the gate contact heads, which run the whole length of the long fingers on both sides. Of the 97 fF on MEM, about 72 fF is not wiring. Magic extracts a lone 14 um MIM square as the device plus 18.0 fF between its own plates, because its metal4-over-metal3 overlap rule also counts the top-plate metal4 above the MIM. The four C_m squares therefore extract about 4.5% above the model.
+Magic extracts a lone MIM square as the device plus a capacitance between its own plates, because its metal4-over-metal3 overlap rule also counts the top-plate metal4 above the MIM. A Magic extraction of single generated squares gave 55.3 fF for 25 um, 18.0 fF for 14 um, 1.74 fF for 4 um and 0.51 fF for 2 um. The four C_m squares therefore carry about 72 fF (4.5% of C_m) and the two C_TH squares about 111 fF (4.4% of C_TH) beside the devices. The rest of ITH, about 29 fF, is its wiring and gate load in the layout, which we have not broken down further.
