@@ -797,7 +797,7 @@ proc comparator_rows {x0} {
     dict set rows load [pack $x0 0.3 [list \
         [list nfet_01v8 $load_w $load_l {mem_out VSS th_diode} {th_diode th_diode} none] \
         [list nfet_01v8 $load_w $load_l {VSS pull_gate} {th_diode} none]]]
-    set clamp [concat mem_out [lrange [alternate $gain_copies VSS gain] 0 end]]
+    set clamp [concat mem_out [alternate $gain_copies VSS gain]]
     dict set rows clamp [pack $x0 0.3 [list \
         [list nfet_01v8 $clamp_w $clamp_l $clamp [repeat [expr {$gain_copies + 1}] mem_out] none] \
         [list nfet_01v8 $inv1n_w 0.15 {VSS idle} {gain} none] \
@@ -806,7 +806,7 @@ proc comparator_rows {x0} {
     for {set k 0} {$k < $leak_fingers} {incr k} {
         lappend leak [list nfet_01v8 $leak_w 0.15 {VSS gain} {~} none]
     }
-    set sink [concat gain [lrange [alternate $sink_diodes VSS ICMP] 0 end]]
+    set sink [concat gain [alternate $sink_diodes VSS ICMP]]
     dict set rows sink [pack $x0 0.3 [concat $leak [list \
         [list nfet_01v8 $sink_w $sink_l $sink [repeat [expr {$sink_diodes + 1}] ICMP] none]]]]
     dict set rows pmos [pack $x0 0.3 [list \
@@ -836,7 +836,6 @@ foreach net {th_diode mem_out} {
     set x [expr {$x + $pitch}]
 }
 set cx1 [expr {$x + 0.3}]
-set cmp_left [expr {$itail_x - 5 * $pitch - 0.3}]
 
 # ROWS
 dict with comparator {}
@@ -1028,6 +1027,7 @@ trunk_port VSS $span(VSS) bottom
 
 load lif_refractory -force
 
+# ROWS
 set logic 0.15
 set pmos [list \
     [list pfet_01v8 0.84 $logic {VDD fire_b} {FIRE} none] \
@@ -1161,10 +1161,9 @@ trunk_port IREF $span(IREF) top
 
 # LIF_CHANNEL
 # The synapse runs along the bottom, the membrane sits above its left part and the bias on
-# top. The comparator and the refractory stage go to the right of the membrane, under the
-# bias outputs ITAIL, ICMP, IREF and ITH, and beside the bias; C_TH goes over the bias rows.
-# VDD and VSS run up the left edge in metal2, and inter-block wires cross the gaps in metal3
-# 1.34 um clear of C_m.
+# top. The refractory and the comparator stand right of the membrane, under the bias outputs,
+# with R_th beside the bias and C_TH over its rows. VDD and VSS run up the left edge in metal2,
+# and inter-block wires cross the gaps in metal3 1.34 um clear of C_m.
 
 load lif_channel -force
 
