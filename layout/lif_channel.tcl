@@ -753,7 +753,7 @@ set comparator [dict create \
     load_w 2 load_l 4 \
     clamp_w 0.42 clamp_l 0.5 gain_copies 8 \
     sink_w 0.42 sink_l 2 sink_diodes 4 \
-    leak_w 1.5 leak_fingers 2 \
+    leak_w 1.5 leak_fingers 0 \
     pull_w 0.84 pull_l 1 \
     inv1n_w 0.84 inv1p_w 0.42 inv1p_l 0.5 inv2_w 0.84 \
     cth_w 25 cth_count 2 cpull_w 2 cidle_w 2 cfire_w 4 \
