@@ -40,7 +40,7 @@ XNFLUSHQ flush_mid q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * VDD - 0.6 V, which grows with supply while the small MIM shrinks from ss_cold to ff_hot, so t_ref
 * moves only 9% across the corners. The pull-up is three short PMOS in series rather than one long
 * one, whose threshold near 1 V would leave an empty node unflagged at low supply.
-XNSENSE expired timing VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  ; sets the trip point and with it t_ref
+XNSENSE expired timing VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78  ; sets the trip point and with it t_ref
 XPSENSE1 sense_mid1 timing VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak stack, limits the crowbar current
 XPSENSE2 sense_mid2 timing sense_mid1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak stack
 XPSENSE3 expired timing sense_mid2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak stack

@@ -1052,8 +1052,8 @@ set buffers [list \
     [list nfet_01v8 0.42 $logic {VSS q} {qb} none] \
     [list nfet_01v8 0.42 $logic {VSS spike_b} {q} none] \
     [list nfet_01v8 1 $logic {VSS SPIKE} {spike_b} none] \
-    [list nfet_01v8 0.7 $logic {VSS expired} {timing} none] \
-    [list nfet_01v8 0.7 $logic {VSS expired} {timing} none] \
+    [list nfet_01v8 0.55 $logic {VSS expired} {timing} none] \
+    [list nfet_01v8 0.55 $logic {VSS expired} {timing} none] \
     [list nfet_01v8 0.42 $logic {VSS armed} {expired} none] \
 ]
 set timer [list \
