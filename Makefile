@@ -5,7 +5,7 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: ci check signoff pending gmid demo cases area layout layout_png clean
 
-ci: check signoff pending
+ci: check layout signoff pending
 
 check:
 	$(PYTHON) -m pytest -q tests

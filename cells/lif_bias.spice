@@ -75,31 +75,4 @@ XPVBCD VBC VBC vbc_stack VDD sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=
 * The array's own gate capacitance, about 2 pF in inversion, already ties VBP to VDD. The MIM
 * (bottom plate on VDD) is kept at 8 x 8 um, about 0.13 pF, for the start-up time.
 XCBYP IBIAS VDD sky130_fd_pr__cap_mim_m3_1 w=8 l=8  ; 2.0 fF/um2, 0.13 pF
-
-* WIRE LOADS
-Cw_diode_s1 diode_s1 VSS 1f  ; estimated wire load
-Cw_diode_s2 diode_s2 VSS 1f  ; estimated wire load
-Cw_diode_s3 diode_s3 VSS 1f  ; estimated wire load
-Cw_diode_s4 diode_s4 VSS 1f  ; estimated wire load
-Cw_th_s1 th_s1 VSS 1f  ; estimated wire load
-Cw_th_s2 th_s2 VSS 1f  ; estimated wire load
-Cw_th_s3 th_s3 VSS 1f  ; estimated wire load
-Cw_th_s4 th_s4 VSS 1f  ; estimated wire load
-Cw_th_mirror th_mirror VSS 2f  ; estimated wire load
-Cw_tail_s1 tail_s1 VSS 1f  ; estimated wire load
-Cw_tail_s2 tail_s2 VSS 1f  ; estimated wire load
-Cw_tail_s3 tail_s3 VSS 1f  ; estimated wire load
-Cw_tail_s4 tail_s4 VSS 1f  ; estimated wire load
-Cw_tail_s5 tail_s5 VSS 1f  ; estimated wire load
-Cw_tail_s6 tail_s6 VSS 1f  ; estimated wire load
-Cw_tail_s7 tail_s7 VSS 1f  ; estimated wire load
-Cw_tail_s8 tail_s8 VSS 1f  ; estimated wire load
-Cw_cmp_s1 cmp_s1 VSS 1f  ; estimated wire load
-Cw_ref_s1 ref_s1 VSS 1f  ; estimated wire load
-Cw_leak_s1 leak_s1 VSS 1f  ; estimated wire load
-Cw_leak_mirror leak_mirror VSS 2f  ; estimated wire load
-Cw_feed_s1 feed_s1 VSS 1f  ; estimated wire load
-Cw_vbn vbn VSS 2f  ; estimated wire load
-Cw_vbc_s1 vbc_s1 VSS 1f  ; estimated wire load
-Cw_vbc_stack vbc_stack VSS 1f  ; estimated wire load
 .ends lif_bias

@@ -87,22 +87,4 @@ XCIDLE VDD idle sky130_fd_pr__cap_mim_m3_1 w=2 l=2  ; 9 fF, smallest MIM
 XNINV2 FIRE idle VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; holds FIRE low at low supply
 XPINV2 FIRE idle VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; drives the FIRE wire, 32 fF and two gates
 XCFIRE FIRE VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4  ; 32 fF
-
-* WIRE LOADS
-Cw_rth1 rth1 VSS 0.5f  ; estimated wire load
-Cw_rth2 rth2 VSS 0.5f  ; estimated wire load
-Cw_rth3 rth3 VSS 0.5f  ; estimated wire load
-Cw_rth4 rth4 VSS 0.5f  ; estimated wire load
-Cw_rth5 rth5 VSS 0.5f  ; estimated wire load
-Cw_rth6 rth6 VSS 0.5f  ; estimated wire load
-Cw_rth7 rth7 VSS 0.5f  ; estimated wire load
-Cw_rth8 rth8 VSS 0.5f  ; estimated wire load
-Cw_rth9 rth9 VSS 0.5f  ; estimated wire load
-Cw_mem_drain mem_drain VSS 1f  ; estimated wire load
-Cw_th_drain th_drain VSS 1f  ; estimated wire load
-Cw_mem_out mem_out VSS 1f  ; estimated wire load
-Cw_th_diode th_diode VSS 1f  ; estimated wire load
-Cw_pull_gate pull_gate VSS 1f  ; estimated wire load
-Cw_gain gain VSS 1f  ; estimated wire load
-Cw_idle idle VSS 1f  ; estimated wire load
 .ends lif_comparator

@@ -46,9 +46,4 @@ XNLEG2_1 leg2 ILK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd
 XNLEG2_2 leg2 ILK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; unit 2 of 4
 XNLEG2_3 leg2 ILK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; unit 3 of 4
 XNLEG2_4 leg2 ILK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; unit 4 of 4
-
-* WIRE LOADS
-Cw_leg0 leg0 VSS 0.5f  ; estimated wire load
-Cw_leg1 leg1 VSS 0.5f  ; estimated wire load
-Cw_leg2 leg2 VSS 0.5f  ; estimated wire load
 .ends lif_membrane

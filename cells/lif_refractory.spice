@@ -79,23 +79,4 @@ XPOUT SPIKE spike_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 XNRESET MEM SPIKE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; W/L = 1, about 10 ns on 1.6 pF; about 1 pA off at ff_hot
 XNRESETF MEM FIRE reset_mid VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; as XNRESET
 XNRESETE reset_mid expired VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; as XNRESET
-
-* WIRE LOADS
-Cw_fire_b fire_b VSS 1f  ; estimated wire load
-Cw_fire_buf fire_buf VSS 1f  ; estimated wire load
-Cw_time_mid time_mid VSS 0.5f  ; estimated wire load
-Cw_timing timing VSS 1f  ; estimated wire load
-Cw_sink sink VSS 1f  ; estimated wire load
-Cw_flush_mid flush_mid VSS 0.5f  ; estimated wire load
-Cw_expired expired VSS 1f  ; estimated wire load
-Cw_sense_mid1 sense_mid1 VSS 0.5f  ; estimated wire load
-Cw_sense_mid2 sense_mid2 VSS 0.5f  ; estimated wire load
-Cw_armed armed VSS 1f  ; estimated wire load
-Cw_latch_mid latch_mid VSS 0.5f  ; estimated wire load
-Cw_latch_arm latch_arm VSS 0.5f  ; estimated wire load
-Cw_latch_en latch_en VSS 0.5f  ; estimated wire load
-Cw_q q VSS 1f  ; estimated wire load
-Cw_qb qb VSS 1f  ; estimated wire load
-Cw_spike_b spike_b VSS 1f  ; estimated wire load
-Cw_reset_mid reset_mid VSS 0.5f  ; estimated wire load
 .ends lif_refractory

@@ -28,11 +28,4 @@ XPOUT2 out_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=11.5 ad=0.667 as=
 XPOUT3 out_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=11.5 ad=0.667 as=0.667 pd=5.18 ps=5.18  ; finger 3 of 4, matched to XPDIODE3
 XPOUT4 out_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=11.5 ad=0.667 as=0.667 pd=5.18 ps=5.18  ; finger 4 of 4, matched to XPDIODE4
 XPOCASC MEM VBC out_drain VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; cascode, matched to XPDCASC so both mirror devices see the same VSD
-
-* WIRE LOADS
-Cw_pgate pgate VSS 3f  ; estimated wire load, common-centroid gate line
-Cw_diode_drain diode_drain VSS 1f  ; estimated wire load
-Cw_out_drain out_drain VSS 1f  ; estimated wire load
-Cw_diode_mid diode_mid VSS 1f  ; estimated wire load
-Cw_copy_mid copy_mid VSS 1f  ; estimated wire load
 .ends lif_synapse
