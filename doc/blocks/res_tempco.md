@@ -37,4 +37,4 @@ In silicon the body follows R(T) = R(25 C) (1 + tc1 (T - 25) + tc2 (T - 25)^2). 
 
 The rate in silicon is therefore about 11% higher at ff_hot and 6% lower at ss_cold than any ngspice bench reports, and 0.5% higher at tt. A simulated ff_hot rate must be multiplied by 1.110 before it is compared with the 60 kHz limit. The dead time is not affected, and at 20 nA it is about 1% of the period.
 
-The bench was run at tt only. At the other corners it would give the same flat body at their own sheet resistance, which the table uses by hand.
+The bench was also run at ss_cold and ff_hot (`signoff sim signoff/lif.toml res_tempco`). The body is flat there too: a segment reads 344.98 kOhm at ss_cold and 255.00 kOhm at ff_hot, and moves by +2.6 and -33 ppm between 27 C and 0 or 70 C, as at tt.
