@@ -4,7 +4,8 @@ Design review
 The plan of the channel was read against its requirements before any block was designed, by
 working concrete cases through it at the worst corner. Each finding below names its failing case,
 the fix taken into the plan and the test or run that covers it. A second reading of the plan added
-the two cases at the end of the table.
+the two cases S1 and S2. The first cut was then reviewed against its netlists and one rerun of the
+spike bench, which gave findings 10 to 20.
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +78,7 @@ the two cases at the end of the table.
      - The technique is kept as every current source being a mirror output on the rail and gate line
        of its diode, with VBP bypassed only to keep the instantaneous modulation small.
      - Rows ``ripple_10mhz`` and ``ripple_1mhz``.
-   * - 10
+   * - S1
      - The extractor drops malformed pulses: 40 ns pulses or a SPIKE stuck high at 0.5 nA give
        spikes = 0, a chatter glitch after each spike is not counted in the rate, and a runt pulse is
        left out of the smallest swing.
@@ -88,10 +89,91 @@ the two cases at the end of the table.
      - Extractor tests ``test_post_counts_short_pulses_in_nofire``,
        ``test_glitch_after_each_spike_doubles_the_rate``, ``test_short_swing_is_kept``. Own rows
        ``pulses_spike``, ``pulses_rate`` and ``pulses_nofire``.
-   * - 11
+   * - S2
      - At VDD = 0 ideal sources pull the IBIAS pin to about -1.25 V and settle the input diode
        before the ramp, so the VBP bypass starts charged and the startup row reads low.
      - serious
      - The bench sources turn on with the supply and cannot drive their pin outside VSS to VDD. Every
        channel run starts from all nodes at 0 V (uic), so every capacitor starts discharged.
      - The channel fixture ``benches/lib/fixture.spice``, row ``startup``.
+   * - 10
+     - ff_hot, 20 nA, 10 us ramp: the refractory's set PMOS outdrives its keeper while VDD is below
+       the thresholds, so the latch powers up set and SPIKE follows VDD until IREF arrives. One
+       malformed pulse fails function, no_fire and the pulse rows.
+     - serious
+     - The refractory is an armed one-shot whose latch is set and held only through a copy of the
+       IREF diode, so with no IREF it cannot be set. The comparator's gain node is pulled up only
+       by a copy of its first-stage current, so it cannot read fire before the tail is biased.
+     - Block bench ``benches/blocks/powerup.sp`` (bench ``powerup_ramps``: 1 us to 1 ms ramps, with
+       and without bias, 0.5 and 200 nA); rows ``powerup_pulses``, ``powerup_quiet``,
+       ``powerup_fast_pulses``, ``powerup_slow_quiet``, ``function``, ``no_fire``, ``pulses_*``.
+   * - 11
+     - ff_hot, 200 nA, 10 us ramp: the first spike comes when VBC falls, while IREF, cascoded behind
+       the same VBC, is still charging, so SPIKE stays high for 2 to 3 us.
+     - serious
+     - IREF is a single PMOS output that flows before VBC falls, and the refractory latch cannot set
+       before IREF flows.
+     - ``benches/blocks/bias_headroom.sp`` (IREF at half value before VBC is halfway down, every
+       corner); rows ``powerup_width_min`` and ``powerup_width_max`` (200 nA after a 1 us ramp).
+   * - 12
+     - The 8 pF filter was sized for 0.5 mV per reset, but the kickback charge returns while MEM
+       ramps, so VTH at the crossing is what counts; 8 pF also left VTH unsettled in the transfer
+       windows at ss_cold.
+     - serious
+     - C_TH sized by the spread of VTH at the crossing over 2 to 200 nA (at most 1 mV) and by start-up:
+       two 25 um MIM squares, 2.5 pF. Transfer windows open after 7 R_th C_TH at ss_cold.
+     - ``benches/blocks/kickback.sp`` (VTH at the firing edge at 2, 20, 100, 200 nA, R_th C_TH);
+       rows ``linearity``, ``linearity_stretch``, ``startup``.
+   * - 13
+     - ff_hot, 100 nA: the dead time of the first cut is about 0.5 us against 0.3 us, and spreading
+       the ITAIL and ICMP units would add wire load to ICMP.
+     - serious
+     - Comparator rework: a clamp keeps the first stage out of saturation, the tail grows to 200 nA;
+       ITAIL, ICMP and IREF units sit in the bias rows next to the comparator.
+     - ``benches/blocks/comparator.sp`` (MEM at the firing edge for 2 to 200 nA, t_dead at 100 nA);
+       rows ``linearity`` and ``linearity_stretch`` on the extracted channel.
+   * - 14
+     - ff_hot: the crossing-to-reset time depends on the MEM slope, so a model with one constant
+       dead time errs by 4 to 6% at 20 nA.
+     - serious
+     - The model's comparator gets a static offset and an integrating first stage, fitted at two
+       slopes at each corner.
+     - Row ``model_agreement`` (the model is not built yet and the row stands in signoff/pending).
+   * - 15
+     - ss_cold: the transfer runs at 2, 5 and 10 nA hold fewer than six spikes in their windows, so
+       no linearity is printed there.
+     - serious
+     - Each transfer run lasts its opening time plus seven periods at ss_cold.
+     - Row ``linearity`` at every corner (``benches/transfer.sp``).
+   * - 16
+     - Spikes of 27 to 48 ns, and a power-up pulse whose length moves with the largest time step.
+     - minor
+     - The short pulses were numerical. Gear integration with reltol 1e-4 and trtol 1, and a largest
+       step near a thousandth of the period; the one-shot holds SPIKE until its own ramp ends.
+     - Rows ``pulses_spike``, ``pulses_rate``, ``powerup_width_min``; the step study quoted in
+       signoff/lif.toml.
+   * - 17
+     - C_TH of 8 pF as one 63 um square, beyond the generator's 30 um.
+     - minor
+     - C_TH is two separate 25 um squares.
+     - DRC and LVS of the drawn channel (signoff/lif_channel.toml).
+   * - 18
+     - Rows under a MIM plate can use only li1, metal1 and metal2; ABBA halves need a diffusion
+       break; not every bias unit shares the VBP gate line.
+     - minor
+     - Layout wires under the plates in li1 to metal2 only; the synapse halves are drawn as two rows
+       each in ABBA over BAAB.
+     - DRC and LVS of the drawn channel (signoff/lif_channel.toml).
+   * - 19
+     - The plan quoted a 50 nA VBC branch and the IBIAS pin 1.25 V below VDD.
+     - minor
+     - The branch runs at 75 nA and the pin sits 1.14 V below VDD at tt, as built.
+     - ``benches/blocks/bias_headroom.sp`` (block current, VDD - VBP).
+   * - 20
+     - The bench sources scale with the supply and deliver 2.8% less on the low half of the ripple,
+       so half the ripple figure came from the bench.
+     - minor
+     - The turn-on factor is whole from 1.2 V up, and the ammeters read before the source
+       capacitors.
+     - Rows ``ripple_10mhz`` and ``ripple_1mhz``, whose benches print the delivered input and bias
+       currents of the clean and rippled runs.
