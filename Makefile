@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: ci check signoff pending gmid demo cases area layout layout_png clean
+.PHONY: ci check signoff pending gmid demo cases area layout layout_png crossings clean
 
 ci: check layout signoff pending
 
@@ -36,6 +36,25 @@ layout:
 # The plot is committed as doc/plots/layout.png, made by this target from the GDS of the layout.
 layout_png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/lif_channel.gds doc/plots/layout.png
+
+# The crossings of the ranges, run once outside CI: the shortest bench of each block at corners
+# that signoff/lif.toml does not hold. The configuration is written to build/, because adding its
+# corners to signoff/lif.toml would run every row at them.
+CROSSINGS := ss_cold_1v98 ff_hot_1v62 ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES := bias_headroom synapse_headroom comparator refractory powerup_ramps
+
+crossings: layout
+	@mkdir -p build
+	@printf 'include = "signoff/lif.toml"\n' > build/crossings.toml
+	@printf '\n[[corner]]\nname = "ss_cold_1v98"\nprocess = "ss"\nvdd = 1.98\ntemp = 0\nres = "high"\ncap = "high"\n' >> build/crossings.toml
+	@printf '\n[[corner]]\nname = "ff_hot_1v62"\nprocess = "ff"\nvdd = 1.62\ntemp = 70\nres = "low"\ncap = "low"\n' >> build/crossings.toml
+	@printf '\n[[corner]]\nname = "ss_cold_rc_low"\nprocess = "ss"\nvdd = 1.62\ntemp = 0\nres = "low"\ncap = "low"\n' >> build/crossings.toml
+	@printf '\n[[corner]]\nname = "ff_hot_rc_high"\nprocess = "ff"\nvdd = 1.98\ntemp = 70\nres = "high"\ncap = "high"\n' >> build/crossings.toml
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+		signoff sim build/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+		cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/run.log build/crossings.$$bench.$$corner.log; \
+		cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/post.log build/crossings.$$bench.$$corner.post 2>/dev/null || true; \
+	done; done
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
