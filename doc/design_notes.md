@@ -20,6 +20,8 @@ An excursion still remains at the end of the ramp. The comparator fires once whi
 
 After the change above, the spike bench at tt showed SPIKE widths from 26 to 190 ns, 6 of 17 of them shorter than 50 ns. FIRE and SPIKE rang by a few mV at a 15 ns period between spikes, which is the trapezoidal rule's ringing on the stiff refractory nodes. With `.option method=gear` in the channel benches the widths at tt are 113 to 144 ns, and at ff_hot two of 22 spikes still read 37 ns, which is not yet traced.
 
+The remaining short spikes were numerical too. On the first-cut schematic at tt and 100 nA, a run with a 1 ns largest step gave no spike under 170 ns and 175.79 kHz, while the benches' 50 ns step gave spikes of 39 to 50 ns and 178.74 kHz. With reltol 1e-4 and trtol 1 the 50 ns run read 175.79 kHz and no spike under 168 ns, at 1.6 times the CPU time, and it agreed with the 1 ns run within 0.1% at ss_cold and ff_hot as well. Those options now stand in [spice] of signoff/lif.toml. The rebuilt refractory then showed a second effect. Its timer ramps linearly, which the step control cannot see, so the latch can flip up to one step late. At ff_hot and 100 nA the rate read 0.44% high with a 50 ns step, 0.04% with 20 ns and 0.004% with 5 ns against a 1 ns run. Every channel bench now caps its step near a thousandth of the period (5 ns at 100 nA, 20 ns at 20 nA, 200 ns at 2 nA).
+
 ## Set window of the refractory
 
 The first cut set the refractory node only in a window of a few ns after FIRE rose, through a second PMOS switched by a delayed copy of FIRE. In the channel the window was often too short for the node to reach the NOR's trip point, and the pulse then lasted only as long as FIRE. FIRE now holds the node at VDD through one PMOS, so the ramp starts when the comparator lets go after the reset, and the delay chain was removed.
@@ -130,3 +132,8 @@ The leak device's gate is on VSS, so its rail went up to the VSS tap at the top 
 ## Layout: MIM self-coupling of C_TH
 
 A Magic extraction of single generated squares gave 55.3 fF between the plates of a 25 um square, besides the device, for the same reason as the C_m squares above (18.0 fF at 14 um). The two C_TH squares therefore carry about 111 fF from ITH to VSS in the extracted channel, 4.4% of C_TH. This has not been simulated.
+
+## Bench currents read through the displacement current
+
+Once the fixture's sources no longer followed the ripple, the rippled run still read 103.85 nA of bias against 100.01 nA in the clean run (ripple bench, tt). The ammeter sat between the 0.5 pF of the source and the pin, so it carried the displacement current of every ripple edge, and a gear run does not integrate that current to the charge it moves (a scratch run read 3.12 pC for 3.0 pC). A monitor of the source's own current read 99.99 nA in both runs. The ammeters now sit before the capacitors, and the clean and rippled runs read 19.995 nA and 100.01 nA alike.
+

@@ -73,7 +73,7 @@ The rows stand in the slot right of the refractory, directly under the bias outp
 | top | the input pair as ABBA ABBA, 8 fingers of 4/0.5 with 0.5 um end dummies on mem_drain; XPCASMEM as 2 fingers of 2/0.5; XPCASTH | three n-wells, tied to ITAIL, mem_drain and th_drain, 1.34 um apart |
 | load | XNLOADO and XNLOADD sharing VSS, XNPULL | |
 | clamp | XNCLAMP and the eight gain copies in one diffusion, XNINV1, XNINV2 | |
-| sink | XNLEAK as 2 fingers of 1.5/0.15 with the gate tied to VSS over the finger, the ICMP diodes and XNSINK in one diffusion | |
+| sink | the ICMP diodes and XNSINK in one diffusion | |
 | PMOS | XPPULLD and XPPULL, XPINV1, XPINV2 | VDD |
 
 Each cascode's n-tap sits on the tap track of the pair's well, beside the ITAIL tap, and is tied to the source drop that passes over it. The cascodes are right of the pair, so the ITAIL tap track runs out to the left without crossing their taps. ITAIL, ICMP and ITH leave on trunks that run straight up into the bias pins above them, and FIRE and MEM leave on trunks at the left, next to the refractory.
