@@ -36,14 +36,9 @@ XNFLUSHF flush_mid fire_buf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 XNFLUSHQ flush_mid q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; switch
 
 * EXPIRY SENSE
-* The strong NMOS puts the trip point near 0.6 V, referred to VSS. The ramp starts at VDD and spans
-* VDD - 0.6 V, which grows with supply while the small MIM shrinks from ss_cold to ff_hot, so t_ref
-* moves only 9% across the corners. The pull-up is three short PMOS in series rather than one long
-* one, whose threshold near 1 V would leave an empty node unflagged at low supply.
-XNSENSE expired timing VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78  ; sets the trip point and with it t_ref
-XPSENSE1 sense_mid1 timing VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak stack, limits the crowbar current
-XPSENSE2 sense_mid2 timing sense_mid1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak stack
-XPSENSE3 expired timing sense_mid2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak stack
+XNSENSE expired timing VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; sets the trip point and with it t_ref
+XPSENSE1 sense_mid1 timing VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; pull-up stack
+XPSENSE2 expired timing sense_mid1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; pull-up stack
 
 * ARMED
 XNARM armed expired VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum
@@ -79,4 +74,9 @@ XPOUT SPIKE spike_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 XNRESET MEM SPIKE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; W/L = 1, about 10 ns on 1.6 pF; about 1 pA off at ff_hot
 XNRESETF MEM FIRE reset_mid VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; as XNRESET
 XNRESETE reset_mid expired VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; as XNRESET
+
+* TIES
+XCQB qb VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCSPIKEB spike_b VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCFIREB fire_b VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends lif_refractory

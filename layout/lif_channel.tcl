@@ -297,7 +297,8 @@ proc place_row {name segments y side} {
 # where down takes the row's gate rails along its lower gate contacts into the channel below,
 # and TAP is the net of the well or substrate tap along a channel ("" for none). OPTIONS is a
 # dict: split 1 gives a net fed from both sides two buses, so that no wire from above runs
-# alongside one from below, and tap {X1 X2} limits the tap strip to a part of the channel.
+# alongside one from below, tap {X1 X2} limits the tap strip to a part of the channel, and
+# order {NET ...} puts the buses of the nets named, the tap among them, first and in that order.
 # It returns a dict net -> list of {y x1 x2} buses, for the trunks, and the bottom as _bottom.
 proc stack {items top x1 x2} {
     set n [llength $items]
@@ -354,6 +355,14 @@ proc stack {items top x1 x2} {
             foreach net $topnets {if {$net ni $bottomnets && $net ne $tap} {lappend order [list $net both]}}
             foreach net $topnets {if {$net in $bottomnets && $net ne $tap} {lappend order [list $net both]}}
             foreach net $bottomnets {if {$net ni $topnets && $net ne $tap} {lappend order [list $net both]}}
+        }
+        if {[dict exists $options order]} {
+            set first {}
+            foreach net [dict get $options order] {
+                foreach entry $order {if {[lindex $entry 0] eq $net} {lappend first $entry}}
+            }
+            foreach entry $order {if {$entry ni $first} {lappend first $entry}}
+            set order $first
         }
 
         # Margins keep a tap 0.19 um from the poly contacts (licon.14) and a bus clear of the
@@ -1020,15 +1029,42 @@ trunk_port VSS $span(VSS) bottom
 
 
 # LIF_REFRACTORY
-# Drawn in the coordinates of lif_channel, in the slot left of the comparator. The PMOS row is
-# on top, two NMOS rows of the buffers, the timer and the latch follow, and the IREF mirror with
-# its four discharge units fills the bottom rows. Every short gate is a separate finger, and
-# the inner node of a series pair is a metal1 link between the two fingers.
+# Drawn in the coordinates of lif_channel, in the slot left of the comparator. The IREF diode and
+# the four discharge units fill the top rows, right under the IREF pin of the bias, so the IREF
+# line stays short and no switching net runs beside it. The timer row, the PMOS row and the logic
+# row follow. The devices on the timing node stand at the right end of their rows, on a short
+# trunk of their own beside the timing capacitor, and the logic trunks stand on the left. Every
+# short gate is a separate finger, and the inner node of a series pair is a metal1 link.
 
 load lif_refractory -force
 
-# ROWS
+# SIZES
+# Widths in um. A width list gives the fingers of one device.
+set refractory [dict create \
+    unit_l 8 enable_fingers 4 enable_w 1 \
+    sense_n {0.42} sense_n_l 0.15 sense_p 2 sense_p_w 0.42 \
+    time_w 2 tie_w 2]
+dict with refractory {}
 set logic 0.15
+
+# ROWS
+# mirror_a holds the diode and a unit, the rows below it the other units and the latch enable.
+set mirror_a [list [list nfet_01v8 0.42 $unit_l {sink VSS IREF} {IREF IREF} none]]
+set mirror_b [list [list nfet_01v8 0.42 $unit_l {sink VSS sink} {IREF IREF} none]]
+set mirror_c [list [list nfet_01v8 0.42 $unit_l {sink VSS} {IREF} none]]
+for {set k 0} {$k < $enable_fingers} {incr k} {
+    lappend mirror_c [list nfet_01v8 $enable_w $logic [expr {$k % 2 ? {latch_en VSS} : {VSS latch_en}}] {IREF} none]
+}
+
+set timer [list \
+    [list nfet_01v8 0.42 $logic {VDD sink} {spike_b} none] \
+    [list nfet_01v8 0.42 $logic {VSS flush_mid} {q} none] \
+    [list nfet_01v8 0.42 $logic {flush_mid VSS} {fire_buf} none] \
+    [list nfet_01v8 0.42 $logic {flush_mid timing} {expired} none] \
+    [list nfet_01v8 0.42 $logic {timing sink} {fire_buf} none] \
+    [list nfet_01v8 0.42 $logic {sink timing} {q} none] \
+]
+
 set pmos [list \
     [list pfet_01v8 0.84 $logic {VDD fire_b} {FIRE} none] \
     [list pfet_01v8 0.84 $logic {VDD fire_buf} {fire_b} none] \
@@ -1039,47 +1075,44 @@ set pmos [list \
     [list pfet_01v8 0.84 $logic {VDD spike_b} {q} none] \
     [list pfet_01v8 1 $logic {VDD SPIKE} {spike_b} none] \
     [list pfet_01v8 1 $logic {VDD SPIKE} {spike_b} none] \
-    [list pfet_01v8 0.42 $logic {VDD =time_mid} {fire_buf} none] \
-    [list pfet_01v8 0.42 $logic {=time_mid timing} {q} none] \
-    [list pfet_01v8 0.42 $logic {VDD =sense_1} {timing} none] \
-    [list pfet_01v8 0.42 $logic {=sense_1 =sense_2} {timing} none] \
-    [list pfet_01v8 0.42 $logic {=sense_2 expired} {timing} none] \
     [list pfet_01v8 0.84 $logic {VDD armed} {expired} none] \
 ]
-set buffers [list \
+set previous VDD
+for {set k 1} {$k <= $sense_p} {incr k} {
+    set next [expr {$k < $sense_p ? "=sense_$k" : "expired"}]
+    lappend pmos [list pfet_01v8 $sense_p_w $logic [list $previous $next] {timing} none]
+    set previous $next
+}
+lappend pmos \
+    [list pfet_01v8 0.42 $logic {VDD =time_mid} {fire_buf} none] \
+    [list pfet_01v8 0.42 $logic {=time_mid timing} {q} none]
+
+set logic_row [list \
+    [list nfet_01v8 0.5 0.5 {VSS MEM reset_mid VSS} {SPIKE FIRE expired} none] \
     [list nfet_01v8 0.42 $logic {VSS fire_b} {FIRE} none] \
     [list nfet_01v8 0.42 $logic {VSS fire_buf} {fire_b} none] \
-    [list nfet_01v8 0.42 $logic {VSS q} {qb} none] \
-    [list nfet_01v8 0.42 $logic {VSS spike_b} {q} none] \
-    [list nfet_01v8 1 $logic {VSS SPIKE} {spike_b} none] \
-    [list nfet_01v8 0.55 $logic {VSS expired} {timing} none] \
-    [list nfet_01v8 0.55 $logic {VSS expired} {timing} none] \
-    [list nfet_01v8 0.42 $logic {VSS armed} {expired} none] \
-]
-set timer [list \
-    [list nfet_01v8 0.42 $logic {sink timing} {fire_buf} none] \
-    [list nfet_01v8 0.42 $logic {timing sink} {q} none] \
-    [list nfet_01v8 0.42 $logic {sink VDD} {spike_b} none] \
-    [list nfet_01v8 0.42 $logic {timing flush_mid} {expired} none] \
-    [list nfet_01v8 0.42 $logic {flush_mid VSS} {fire_buf} none] \
-    [list nfet_01v8 0.42 $logic {VSS flush_mid} {q} none] \
     [list nfet_01v8 0.42 $logic {qb latch_arm} {armed} none] \
     [list nfet_01v8 0.42 $logic {latch_arm latch_en} {fire_buf} none] \
     [list nfet_01v8 0.42 $logic {latch_en latch_arm} {q} none] \
-    [list nfet_01v8 1 $logic {VSS latch_en} {IREF} none] \
-    [list nfet_01v8 1 $logic {latch_en VSS} {IREF} none] \
-    [list nfet_01v8 1 $logic {VSS latch_en} {IREF} none] \
-    [list nfet_01v8 1 $logic {latch_en VSS} {IREF} none] \
-    [list nfet_01v8 0.5 0.5 {VSS MEM reset_mid VSS} {SPIKE FIRE expired} none] \
+    [list nfet_01v8 0.42 $logic {VSS q} {qb} none] \
+    [list nfet_01v8 0.42 $logic {VSS spike_b} {q} none] \
+    [list nfet_01v8 1 $logic {VSS SPIKE} {spike_b} none] \
+    [list nfet_01v8 0.42 $logic {VSS armed} {expired} none] \
 ]
+set k 0
+foreach w $sense_n {
+    lappend logic_row [list nfet_01v8 $w $sense_n_l [expr {$k % 2 ? {expired VSS} : {VSS expired}}] {timing} none]
+    incr k
+}
 
 # TRUNK POSITIONS
-# Trunks that reach the bottom are outermost, so that the mirror rows can run under the others.
-set long {VSS VDD MEM SPIKE sink}
-set short {fire_b fire_buf q qb timing expired armed spike_b}
+# VSS and sink reach the mirror rows at the top, so they stand outermost and the mirror rows run
+# over the columns of the others. IREF and the timing node have their trunks on the right, in one
+# column, IREF above the timer row and the timing node below it, with a VSS trunk beside them.
+set left {VSS sink latch_en fire_buf q spike_b expired fire_b qb armed FIRE VDD SPIKE MEM}
 set ref_trunks [dict create]
 set x 50.6
-foreach net [concat $long $short] {
+foreach net $left {
     dict set ref_trunks $net $x
     set x [expr {$x + $pitch}]
 }
@@ -1087,76 +1120,135 @@ set rx1 [expr {$x + 0.3}]
 set mx1 [expr {[dict get $ref_trunks sink] + 0.8}]
 
 set pmos [pack $rx1 0.27 $pmos]
-set buffers [pack $rx1 0.27 $buffers]
 set timer [pack $rx1 0.27 $timer]
-set mirror_1 [pack $mx1 0.3 [list [list nfet_01v8 0.42 8 {IREF VSS sink} {IREF IREF} none]]]
-set mirror_2 [pack $mx1 0.3 [list [list nfet_01v8 0.42 8 {sink VSS sink} {IREF IREF} none]]]
-set mirror_3 [pack $mx1 0.3 [list [list nfet_01v8 0.42 8 {sink VSS} {IREF} none]]]
+set logic_row [pack $rx1 0.27 $logic_row]
+set mirror_a [pack $mx1 0.3 $mirror_a]
+set mirror_b [pack $mx1 0.3 $mirror_b]
+set mirror_c [pack $mx1 0.3 $mirror_c]
 set rx2 $rx1
-foreach row [list $pmos $buffers $timer $mirror_1 $mirror_2 $mirror_3] {
+foreach row [list $pmos $timer $logic_row $mirror_a $mirror_b $mirror_c] {
     foreach segment $row {set rx2 [expr {max($rx2, [lindex [segment_extent $segment] 1])}]}
 }
-dict set ref_trunks FIRE [expr {$rx2 + 0.6}]
-dict set ref_trunks IREF [expr {$rx2 + 0.6 + $pitch}]
+set right_x [expr {$rx2 + 0.6}]
+set right_vss_x [expr {$rx2 + 0.6 + $pitch}]
 
+# The mirror channels put the VSS tap between the unit drains and the IREF line.
 set rtop [expr {$btop - 0.4}]
 set items [list \
     {channel ""} \
-    [list row pmos $pmos] \
-    {channel VDD {split 1}} \
-    [list row buffers $buffers] \
+    [list row mirror_a $mirror_a] \
+    {channel VSS {order {sink VSS IREF}}} \
+    [list row mirror_b $mirror_b] \
+    {channel VSS {order {sink VSS IREF}}} \
+    [list row mirror_c $mirror_c] \
     {channel VSS {split 1}} \
     [list row timer $timer] \
+    {channel "" {split 1}} \
+    [list row pmos $pmos] \
+    [list channel VDD [list split 1 tap [list $rx1 $rx2]]] \
+    [list row logic $logic_row] \
     {channel VSS {split 1}} \
-    [list row mirror_1 $mirror_1] \
-    {channel VSS} \
-    [list row mirror_2 $mirror_2] \
-    {channel VSS} \
-    [list row mirror_3 $mirror_3] \
-    {channel VSS} \
 ]
-set buses [stack $items $rtop $rx1 $rx2]
+set buses [stack $items $rtop $mx1 $rx2]
 set rbottom [dict get $buses _bottom]
 
 lassign [dict get $buses _row_pmos] ypmos halfpmos
-set yvdd [lindex [dict get $buses VDD] 0 0]
+set yvdd [tcl::mathfunc::max {*}[lmap bus [dict get $buses VDD] {
+    if {[lindex $bus 0] > $ypmos} continue
+    lindex $bus 0
+}]]
 rect nwell [expr {$rx1 - 0.18}] [expr {$yvdd - 0.39}] [expr {$rx2 + 0.18}] [expr {$ypmos + $halfpmos}]
 
 # TIMING CAPACITOR
-# Over the first mirror row: the bottom plate reaches the VSS trunk on a metal3 spur and the top plate
-# leaves upwards on metal4 to a via stack on the timing trunk.
+# Over the right end of the timer row: the top plate leaves upwards on metal4 to a via stack on
+# the timing trunk, and the bottom plate reaches the right VSS trunk on a metal3 spur.
 set ends [dict create]
-lassign [dict get $buses _row_mirror_1] ymirror
-set cap_x [expr {$mx1 + 6.0}]
-lassign [mim ctime $cap_x $ymirror 2] x1 y1 x2 y2
-set bx [dict get $ref_trunks VSS]
-set by [expr {$ymirror - 0.7}]
-rect m3 [expr {$bx - 0.3}] [expr {$by - 0.2}] $cap_x [expr {$by + 0.2}]
-via2 $bx $by
-set tx [dict get $ref_trunks timing]
+lassign [dict get $buses _row_timer] ytimer
+set cap_x [expr {$right_x - 2.8}]
+set cap_y [expr {($ytimer + $ypmos) / 2.0 - 0.5}]
+lassign [mim ctime $cap_x $cap_y $time_w] x1 y1 x2 y2
+set by [expr {$cap_y - $time_w / 2.0 + 0.3}]
+rect m3 $cap_x [expr {$by - 0.2}] [expr {$right_vss_x + 0.3}] [expr {$by + 0.2}]
+via2 $right_vss_x $by
 set ty [expr {$y2 + 0.8}]
 rect m4 [expr {$x1 + 0.3}] [expr {$y2 - 1.0}] [expr {$x1 + 0.8}] [expr {$ty + 0.25}]
-rect m4 [expr {$tx - 0.22}] [expr {$ty - 0.25}] [expr {$x1 + 0.8}] [expr {$ty + 0.25}]
-via3 $tx $ty
-via2 $tx $ty
-rect m3 [expr {$tx - 0.3}] [expr {$ty - 0.3}] [expr {$tx + 0.3}] [expr {$ty + 0.3}]
+rect m4 [expr {$x1 + 0.3}] [expr {$ty - 0.25}] [expr {$right_x + 0.22}] [expr {$ty + 0.25}]
+via3 $right_x $ty
+via2 $right_x $ty
+rect m3 [expr {$right_x - 0.3}] [expr {$ty - 0.3}] [expr {$right_x + 0.3}] [expr {$ty + 0.3}]
 dict set ends timing [list $ty]
+set right_vss_ends [list $by]
+
+# TIE CAPACITORS
+# qb, spike_b and fire_b idle high and are tied to VDD, so that each follows the supply while
+# every PMOS is still off during a fast ramp. The squares lie in one row above the FIRE crossing,
+# and their bottom plates merge into one metal3 plate on VDD, which reaches the VDD trunk on a spur.
+set fire_y [expr {$cbottom - 0.3}]
+set tie_step [expr {$tie_w + 2 * 0.93 + 0.3}]
+set tie_y [expr {$fire_y + 0.15 + 1.35 + $tie_w / 2.0 + 0.93}]
+set tie_x0 [expr {$rx1 + 2.5}]
+set k 0
+foreach net {qb spike_b fire_b} {
+    set x [expr {$tie_x0 + $k * $tie_step}]
+    lassign [mim tie_$net $x $tie_y $tie_w] x1 y1 x2 y2
+    set tx [dict get $ref_trunks $net]
+    set ty [expr {$y2 + 0.8 + 0.9 * $k}]
+    rect m4 [expr {$x1 + 0.3}] [expr {$y2 - 1.0}] [expr {$x1 + 0.8}] [expr {$ty + 0.25}]
+    rect m4 [expr {$tx - 0.22}] [expr {$ty - 0.25}] [expr {$x1 + 0.8}] [expr {$ty + 0.25}]
+    via3 $tx $ty
+    via2 $tx $ty
+    rect m3 [expr {$tx - 0.3}] [expr {$ty - 0.3}] [expr {$tx + 0.3}] [expr {$ty + 0.3}]
+    dict lappend ends $net $ty
+    incr k
+}
+set plate [expr {$tie_w / 2.0 + 0.93}]
+set tie_x2 [expr {$tie_x0 + ($k - 1) * $tie_step + $plate}]
+rect m3 [expr {$tie_x0 - $plate}] [expr {$tie_y - $plate}] $tie_x2 [expr {$tie_y + $plate}]
+set vdd_x [dict get $ref_trunks VDD]
+set by [expr {$tie_y - $plate + 0.3}]
+rect m3 [expr {$vdd_x - 0.3}] [expr {$by - 0.2}] $tie_x0 [expr {$by + 0.2}]
+via2 $vdd_x $by
+dict lappend ends VDD $by
 
 # TRUNKS AND PORTS
-set fire_y [expr {$cbottom - 0.3}]
-foreach net $long {dict lappend ends $net [expr {$rbottom - 0.3}]}
+# The trunks that reach the tracks under the block end on them, and IREF ends on its metal3
+# track from the bias pin.
+set mem_track [expr {$stop + 0.5}]
+set vss_track [expr {$stop + 1.9}]
+set vdd_track [expr {$stop + 2.6}]
+set spike_track [expr {$stop + 4.0}]
+set iref_track [expr {$btop - 1.3}]
+dict lappend ends MEM $mem_track
+dict lappend ends VSS $vss_track
+dict lappend ends VDD $vdd_track
+dict lappend ends SPIKE $spike_track
 dict lappend ends FIRE $fire_y
-dict lappend ends IREF [expr {$btop - 1.1}]
+dict lappend ends IREF $iref_track
 dict for {net list} $buses {
-    if {[string index $net 0] ne "_" && [llength $list] > 1 && ![dict exists $ref_trunks $net] && $net ni {VSS VDD}} {
+    if {[string index $net 0] ne "_" && [llength $list] > 1 && ![dict exists $ref_trunks $net] \
+            && $net ni {VSS VDD IREF timing}} {
         error "lif_refractory: $net has [llength $list] buses and no trunk"
     }
 }
 dict for {net x} $ref_trunks {
     set span($net) [trunk $buses $net $x [expr {[dict exists $ends $net] ? [dict get $ends $net] : {}}]]
 }
-foreach net $long {trunk_port $net $span($net) bottom}
-trunk_port FIRE $span(FIRE) bottom
+
+# IREF and the timing node share the right column: each trunk takes only its own buses.
+set iref_buses [dict create IREF [dict get $buses IREF]]
+set span(IREF) [trunk $iref_buses IREF $right_x [dict get $ends IREF]]
+set timing_buses [dict create timing [dict get $buses timing]]
+set span(timing) [trunk $timing_buses timing $right_x [dict get $ends timing]]
+if {[lindex $span(timing) 2] + 0.3 > [lindex $span(IREF) 1]} {
+    error "lif_refractory: the timing trunk reaches the IREF trunk"
+}
+set right_vss [dict create VSS [lmap bus [dict get $buses VSS] {
+    if {[lindex $bus 1] eq ""} continue
+    set bus
+}]]
+set span(right_vss) [trunk $right_vss VSS $right_vss_x $right_vss_ends]
+
+foreach net {VSS VDD MEM SPIKE FIRE} {trunk_port $net $span($net) bottom}
 trunk_port IREF $span(IREF) top
 
 # LIF_CHANNEL
@@ -1226,17 +1318,11 @@ foreach net {LK0 LK1 LK2} k {0 1 2} {
 # bias pin onto a metal3 track over the comparator's trunks, FIRE crosses between the two
 # blocks in metal3 at the foot of their trunks, and MEM, VSS, VDD and SPIKE run in metal3
 # through the gap under the membrane, below C_m by more than 1.34 um.
-set iref_track [expr {$btop - 1.3}]
-set ref_iref_x [dict get $ref_trunks IREF]
 vwire m2 $iref_x [expr {$iref_track - 0.19}] [expr {$btop + 0.2}]
-jumper $iref_x $ref_iref_x $iref_track
+jumper $iref_x $right_x $iref_track
 
 jumper [dict get $ref_trunks FIRE] [dict get $cmp_trunks FIRE] $fire_y
 
-set mem_track [expr {$stop + 0.5}]
-set vss_track [expr {$stop + 1.9}]
-set vdd_track [expr {$stop + 2.6}]
-set spike_track [expr {$stop + 3.3}]
 set cmp_mem_x [dict get $cmp_trunks MEM]
 vwire m2 $cmp_mem_x [expr {$mem_track - 0.19}] [expr {$fire_y + 0.2}]
 jumper [expr {$sdx + 15.6}] $cmp_mem_x $mem_track
