@@ -77,6 +77,6 @@ XNRESETE reset_mid expired VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 
 
 * TIES
 XCQB qb VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCSPIKEB spike_b VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCSPIKEB spike_b VDD sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCFIREB fire_b VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends lif_refractory

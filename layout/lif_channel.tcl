@@ -298,7 +298,8 @@ proc place_row {name segments y side} {
 # and TAP is the net of the well or substrate tap along a channel ("" for none). OPTIONS is a
 # dict: split 1 gives a net fed from both sides two buses, so that no wire from above runs
 # alongside one from below, tap {X1 X2} limits the tap strip to a part of the channel, and
-# order {NET ...} puts the buses of the nets named, the tap among them, first and in that order.
+# order {NET ...} sorts the buses of each side by that list, those not named last, and
+# bottom_order, where given, sorts those fed from below instead.
 # It returns a dict net -> list of {y x1 x2} buses, for the trunks, and the bottom as _bottom.
 proc stack {items top x1 x2} {
     set n [llength $items]
@@ -357,12 +358,21 @@ proc stack {items top x1 x2} {
             foreach net $bottomnets {if {$net ni $topnets && $net ne $tap} {lappend order [list $net both]}}
         }
         if {[dict exists $options order]} {
-            set first {}
-            foreach net [dict get $options order] {
-                foreach entry $order {if {[lindex $entry 0] eq $net} {lappend first $entry}}
+            set keyed {}
+            set count 0
+            foreach entry $order {
+                lassign $entry net side
+                set rank [dict get $options order]
+                if {$side eq "bottom" && [dict exists $options bottom_order]} {
+                    set rank [dict get $options bottom_order]
+                }
+                set r [lsearch -exact $rank $net]
+                if {$r < 0} {set r [expr {[llength $rank] + $count}]}
+                lappend keyed [list [lsearch -exact {both top bottom} $side] $r $entry]
+                incr count
             }
-            foreach entry $order {if {$entry ni $first} {lappend first $entry}}
-            set order $first
+            set keyed [lsort -index 0 -integer [lsort -index 1 -integer $keyed]]
+            set order [lmap item $keyed {lindex $item 2}]
         }
 
         # Margins keep a tap 0.19 um from the poly contacts (licon.14) and a bus clear of the
@@ -1030,11 +1040,12 @@ trunk_port VSS $span(VSS) bottom
 
 # LIF_REFRACTORY
 # Drawn in the coordinates of lif_channel, in the slot left of the comparator. The IREF diode and
-# the four discharge units fill the top rows, right under the IREF pin of the bias, so the IREF
+# the four discharge units fill the top rows, under the IREF track from the bias, so the IREF
 # line stays short and no switching net runs beside it. The timer row, the PMOS row and the logic
-# row follow. The devices on the timing node stand at the right end of their rows, on a short
-# trunk of their own beside the timing capacitor, and the logic trunks stand on the left. Every
-# short gate is a separate finger, and the inner node of a series pair is a metal1 link.
+# row follow. The unit drains, the steering switches and the devices on the timing node stand at
+# the right end of their rows, on short sink and timing trunks beside the timing capacitor, and
+# IREF and the logic trunks stand on the left. Every short gate is a separate finger, and the
+# inner node of a series pair is a metal1 link.
 
 load lif_refractory -force
 
@@ -1043,18 +1054,20 @@ load lif_refractory -force
 set refractory [dict create \
     unit_l 8 enable_fingers 4 enable_w 1 \
     sense_n {0.42} sense_n_l 0.15 sense_p 2 sense_p_w 0.42 \
-    time_w 2 tie_w 2]
+    time_w 2 ties {qb 2 spike_b 4 fire_b 2}]
 dict with refractory {}
 set logic 0.15
 
 # ROWS
 # mirror_a holds the diode and a unit, the rows below it the other units and the latch enable.
-set mirror_a [list [list nfet_01v8 0.42 $unit_l {sink VSS IREF} {IREF IREF} none]]
-set mirror_b [list [list nfet_01v8 0.42 $unit_l {sink VSS sink} {IREF IREF} none]]
-set mirror_c [list [list nfet_01v8 0.42 $unit_l {sink VSS} {IREF} none]]
+# The unit drains face right, towards the sink trunk.
+set mirror_a [list [list nfet_01v8 0.42 $unit_l {IREF VSS sink} {IREF IREF} none]]
+set mirror_b [list [list nfet_01v8 0.42 $unit_l {VSS sink VSS} {IREF IREF} none]]
+set mirror_c {}
 for {set k 0} {$k < $enable_fingers} {incr k} {
     lappend mirror_c [list nfet_01v8 $enable_w $logic [expr {$k % 2 ? {latch_en VSS} : {VSS latch_en}}] {IREF} none]
 }
+lappend mirror_c [list nfet_01v8 0.42 $unit_l {VSS sink} {IREF} none]
 
 set timer [list \
     [list nfet_01v8 0.42 $logic {VDD sink} {spike_b} none] \
@@ -1106,10 +1119,10 @@ foreach w $sense_n {
 }
 
 # TRUNK POSITIONS
-# VSS and sink reach the mirror rows at the top, so they stand outermost and the mirror rows run
-# over the columns of the others. IREF and the timing node have their trunks on the right, in one
-# column, IREF above the timer row and the timing node below it, with a VSS trunk beside them.
-set left {VSS sink latch_en fire_buf q spike_b expired fire_b qb armed FIRE VDD SPIKE MEM}
+# VSS and IREF reach the mirror rows at the top, so they stand outermost and the mirror rows run
+# over the columns of the others. On the left, nets that idle low stand apart from those that
+# idle high. sink, the timing node and a second VSS trunk stand on the right.
+set left {VSS IREF MEM latch_en SPIKE FIRE q fire_buf expired VDD armed qb spike_b fire_b}
 set ref_trunks [dict create]
 set x 50.6
 foreach net $left {
@@ -1117,22 +1130,31 @@ foreach net $left {
     set x [expr {$x + $pitch}]
 }
 set rx1 [expr {$x + 0.3}]
-set mx1 [expr {[dict get $ref_trunks sink] + 0.8}]
+set mx1 [expr {[dict get $ref_trunks latch_en] + 0.8}]
+
 
 set pmos [pack $rx1 0.27 $pmos]
 set timer [pack $rx1 0.27 $timer]
 set logic_row [pack $rx1 0.27 $logic_row]
 set mirror_a [pack $mx1 0.3 $mirror_a]
 set mirror_b [pack $mx1 0.3 $mirror_b]
-set mirror_c [pack $mx1 0.3 $mirror_c]
+# mirror_c ends where mirror_a does, so that its unit drain lies under the others.
+proc packed_width {specs} {
+    return [lindex [segment_extent [lindex [pack 0 0.3 $specs] end]] 1]
+}
+set mirror_right [lindex [segment_extent [lindex $mirror_a end]] 1]
+set mirror_c [pack [expr {$mirror_right - [packed_width $mirror_c]}] 0.3 $mirror_c]
 set rx2 $rx1
 foreach row [list $pmos $timer $logic_row $mirror_a $mirror_b $mirror_c] {
     foreach segment $row {set rx2 [expr {max($rx2, [lindex [segment_extent $segment] 1])}]}
 }
-set right_x [expr {$rx2 + 0.6}]
-set right_vss_x [expr {$rx2 + 0.6 + $pitch}]
+set sink_x [expr {$rx2 + 0.6}]
+set timing_x [expr {$rx2 + 0.6 + $pitch}]
+set right_vss_x [expr {$rx2 + 0.6 + 2 * $pitch}]
 
-# The mirror channels put the VSS tap between the unit drains and the IREF line.
+# The mirror channels put the VSS tap between the unit drains and the IREF line. In the other
+# channels the buses of nets that idle low lie next to each other, apart from those that idle
+# high, so that no idle-low net is lifted by its neighbours while the supply ramps up.
 set rtop [expr {$btop - 0.4}]
 set items [list \
     {channel ""} \
@@ -1141,13 +1163,15 @@ set items [list \
     [list row mirror_b $mirror_b] \
     {channel VSS {order {sink VSS IREF}}} \
     [list row mirror_c $mirror_c] \
-    {channel VSS {split 1}} \
+    {channel VSS {split 1 order {sink latch_en q fire_buf expired spike_b}}} \
     [list row timer $timer] \
-    {channel "" {split 1}} \
+    {channel "" {split 1 order {VDD sink flush_mid VSS timing armed qb spike_b fire_b expired fire_buf q FIRE}}} \
     [list row pmos $pmos] \
-    [list channel VDD [list split 1 tap [list $rx1 $rx2]]] \
+    [list channel VDD [list split 1 tap [list $rx1 $rx2] \
+        order {qb spike_b fire_b armed expired fire_buf q SPIKE timing} \
+        bottom_order {timing SPIKE FIRE q fire_buf expired armed fire_b spike_b qb}]] \
     [list row logic $logic_row] \
-    {channel VSS {split 1}} \
+    {channel VSS {split 1 order {MEM reset_mid SPIKE q latch_en latch_arm fire_buf expired armed qb spike_b fire_b}}} \
 ]
 set buses [stack $items $rtop $mx1 $rx2]
 set rbottom [dict get $buses _bottom]
@@ -1160,11 +1184,11 @@ set yvdd [tcl::mathfunc::max {*}[lmap bus [dict get $buses VDD] {
 rect nwell [expr {$rx1 - 0.18}] [expr {$yvdd - 0.39}] [expr {$rx2 + 0.18}] [expr {$ypmos + $halfpmos}]
 
 # TIMING CAPACITOR
-# Over the right end of the timer row: the top plate leaves upwards on metal4 to a via stack on
-# the timing trunk, and the bottom plate reaches the right VSS trunk on a metal3 spur.
+# Over the right end of the rows: the top plate leaves upwards on metal4 to a via stack on the
+# timing trunk, and the bottom plate reaches the right VSS trunk on a metal3 spur.
 set ends [dict create]
 lassign [dict get $buses _row_timer] ytimer
-set cap_x [expr {$right_x - 2.8}]
+set cap_x [expr {$sink_x - 2.8}]
 set cap_y [expr {($ytimer + $ypmos) / 2.0 - 0.5}]
 lassign [mim ctime $cap_x $cap_y $time_w] x1 y1 x2 y2
 set by [expr {$cap_y - $time_w / 2.0 + 0.3}]
@@ -1172,27 +1196,40 @@ rect m3 $cap_x [expr {$by - 0.2}] [expr {$right_vss_x + 0.3}] [expr {$by + 0.2}]
 via2 $right_vss_x $by
 set ty [expr {$y2 + 0.8}]
 rect m4 [expr {$x1 + 0.3}] [expr {$y2 - 1.0}] [expr {$x1 + 0.8}] [expr {$ty + 0.25}]
-rect m4 [expr {$x1 + 0.3}] [expr {$ty - 0.25}] [expr {$right_x + 0.22}] [expr {$ty + 0.25}]
-via3 $right_x $ty
-via2 $right_x $ty
-rect m3 [expr {$right_x - 0.3}] [expr {$ty - 0.3}] [expr {$right_x + 0.3}] [expr {$ty + 0.3}]
+rect m4 [expr {$x1 + 0.3}] [expr {$ty - 0.25}] [expr {$timing_x + 0.22}] [expr {$ty + 0.25}]
+via3 $timing_x $ty
+via2 $timing_x $ty
+rect m3 [expr {$timing_x - 0.3}] [expr {$ty - 0.3}] [expr {$timing_x + 0.3}] [expr {$ty + 0.3}]
 dict set ends timing [list $ty]
 set right_vss_ends [list $by]
 
 # TIE CAPACITORS
 # qb, spike_b and fire_b idle high and are tied to VDD, so that each follows the supply while
-# every PMOS is still off during a fast ramp. The squares lie in one row above the FIRE crossing,
-# and their bottom plates merge into one metal3 plate on VDD, which reaches the VDD trunk on a spur.
+# every PMOS is still off during a fast ramp. spike_b, which holds SPIKE low, gets the largest.
+# The squares lie in one row above the FIRE crossing, and their bottom plates merge into one
+# metal3 plate on VDD, which reaches the VDD trunk on a spur.
 set fire_y [expr {$cbottom - 0.3}]
-set tie_step [expr {$tie_w + 2 * 0.93 + 0.3}]
-set tie_y [expr {$fire_y + 0.15 + 1.35 + $tie_w / 2.0 + 0.93}]
-set tie_x0 [expr {$rx1 + 2.5}]
+set tie_bottom [expr {$fire_y + 0.15 + 1.35}]
+set x [expr {$rx1 + 0.6}]
+set tie_top $tie_bottom
 set k 0
-foreach net {qb spike_b fire_b} {
-    set x [expr {$tie_x0 + $k * $tie_step}]
-    lassign [mim tie_$net $x $tie_y $tie_w] x1 y1 x2 y2
+foreach {net w} $ties {
+    set plate [expr {$w / 2.0 + 0.93}]
+    set x [expr {$x + $plate}]
+    set y [expr {$tie_bottom + $plate}]
+    if {$k == 0} {set tie_x0 [expr {$x - $plate}]}
+    set tie_x2 [expr {$x + $plate}]
+    set tie_top [expr {max($tie_top, $y + $plate)}]
+    lassign [mim tie_$net $x $y $w] x1 y1 x2 y2
+    lappend tie_tops [list $net $x1 $y2]
+    set x [expr {$x + $plate + 0.3}]
+    incr k
+}
+set k 0
+foreach item $tie_tops {
+    lassign $item net x1 y2
     set tx [dict get $ref_trunks $net]
-    set ty [expr {$y2 + 0.8 + 0.9 * $k}]
+    set ty [expr {$tie_top + 0.5 + 0.9 * $k}]
     rect m4 [expr {$x1 + 0.3}] [expr {$y2 - 1.0}] [expr {$x1 + 0.8}] [expr {$ty + 0.25}]
     rect m4 [expr {$tx - 0.22}] [expr {$ty - 0.25}] [expr {$x1 + 0.8}] [expr {$ty + 0.25}]
     via3 $tx $ty
@@ -1201,11 +1238,9 @@ foreach net {qb spike_b fire_b} {
     dict lappend ends $net $ty
     incr k
 }
-set plate [expr {$tie_w / 2.0 + 0.93}]
-set tie_x2 [expr {$tie_x0 + ($k - 1) * $tie_step + $plate}]
-rect m3 [expr {$tie_x0 - $plate}] [expr {$tie_y - $plate}] $tie_x2 [expr {$tie_y + $plate}]
+rect m3 $tie_x0 $tie_bottom $tie_x2 $tie_top
 set vdd_x [dict get $ref_trunks VDD]
-set by [expr {$tie_y - $plate + 0.3}]
+set by [expr {$tie_bottom + 0.3}]
 rect m3 [expr {$vdd_x - 0.3}] [expr {$by - 0.2}] $tie_x0 [expr {$by + 0.2}]
 via2 $vdd_x $by
 dict lappend ends VDD $by
@@ -1216,7 +1251,7 @@ dict lappend ends VDD $by
 set mem_track [expr {$stop + 0.5}]
 set vss_track [expr {$stop + 1.9}]
 set vdd_track [expr {$stop + 2.6}]
-set spike_track [expr {$stop + 4.0}]
+set spike_track [expr {$stop + 5.0}]
 set iref_track [expr {$btop - 1.3}]
 dict lappend ends MEM $mem_track
 dict lappend ends VSS $vss_track
@@ -1226,7 +1261,7 @@ dict lappend ends FIRE $fire_y
 dict lappend ends IREF $iref_track
 dict for {net list} $buses {
     if {[string index $net 0] ne "_" && [llength $list] > 1 && ![dict exists $ref_trunks $net] \
-            && $net ni {VSS VDD IREF timing}} {
+            && $net ni {sink timing}} {
         error "lif_refractory: $net has [llength $list] buses and no trunk"
     }
 }
@@ -1234,14 +1269,8 @@ dict for {net x} $ref_trunks {
     set span($net) [trunk $buses $net $x [expr {[dict exists $ends $net] ? [dict get $ends $net] : {}}]]
 }
 
-# IREF and the timing node share the right column: each trunk takes only its own buses.
-set iref_buses [dict create IREF [dict get $buses IREF]]
-set span(IREF) [trunk $iref_buses IREF $right_x [dict get $ends IREF]]
-set timing_buses [dict create timing [dict get $buses timing]]
-set span(timing) [trunk $timing_buses timing $right_x [dict get $ends timing]]
-if {[lindex $span(timing) 2] + 0.3 > [lindex $span(IREF) 1]} {
-    error "lif_refractory: the timing trunk reaches the IREF trunk"
-}
+set span(sink) [trunk $buses sink $sink_x]
+set span(timing) [trunk $buses timing $timing_x [dict get $ends timing]]
 set right_vss [dict create VSS [lmap bus [dict get $buses VSS] {
     if {[lindex $bus 1] eq ""} continue
     set bus
@@ -1319,7 +1348,7 @@ foreach net {LK0 LK1 LK2} k {0 1 2} {
 # blocks in metal3 at the foot of their trunks, and MEM, VSS, VDD and SPIKE run in metal3
 # through the gap under the membrane, below C_m by more than 1.34 um.
 vwire m2 $iref_x [expr {$iref_track - 0.19}] [expr {$btop + 0.2}]
-jumper $iref_x $right_x $iref_track
+jumper $iref_x [dict get $ref_trunks IREF] $iref_track
 
 jumper [dict get $ref_trunks FIRE] [dict get $cmp_trunks FIRE] $fire_y
 
