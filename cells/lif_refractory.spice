@@ -13,15 +13,15 @@ XPTIMEF time_mid fire_buf VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.121
 XPTIMEQ timing q time_mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; series with the above
 XCTIME timing VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2  ; smallest MIM, 9.2 fF of the about 15 fF on the node
 
-* DISCHARGE, 4 X IREF
+* DISCHARGE, 6 X IREF
 XNREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; 60 nA/um, gm/ID 20, about 0.58 V; 3.4 um2, 6% sigma of t_ref with the units; more area slows the IREF line at power-up
-XNUNIT1 sink IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit copy of the diode, 25 nA
-XNUNIT2 sink IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit copy of the diode, 25 nA
-XNUNIT3 sink IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit copy of the diode, 25 nA
-XNUNIT4 sink IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit copy of the diode, 25 nA
+XNUNIT1 sink IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  ; 1.5 copies of the diode, 37.5 nA
+XNUNIT2 sink IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  ; 1.5 copies of the diode, 37.5 nA
+XNUNIT3 sink IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  ; 1.5 copies of the diode, 37.5 nA
+XNUNIT4 sink IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  ; 1.5 copies of the diode, 37.5 nA
 
 * STEERING
-* The units run all the time and their 100 nA is steered to VDD between pulses. Switching them on
+* The units run all the time and their 150 nA is steered to VDD between pulses. Switching them on
 * and off moved their channel charge onto the IREF line and the timing node, which doubled the
 * discharge current at the start of each pulse and made t_ref hang on the line's capacitance.
 XNSTEERF timing fire_buf sink VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; switch
@@ -36,9 +36,11 @@ XNFLUSHF flush_mid fire_buf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 XNFLUSHQ flush_mid q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; switch
 
 * EXPIRY SENSE
-XNSENSE expired timing VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; sets the trip point and with it t_ref
-XPSENSE1 sense_mid1 timing VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; pull-up stack
-XPSENSE2 expired timing sense_mid1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; pull-up stack
+* Strong PMOS against a long NMOS put the trip point near 0.9 V at every corner. The shorter
+* ramp at ff_hot, where the discharge is fastest, keeps t_ref within 11% over the corners.
+XNSENSE expired timing VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak, sets the trip point with the PMOS
+XPSENSE1 sense_mid1 timing VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; strong stack
+XPSENSE2 expired timing sense_mid1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; strong stack
 
 * ARMED
 XNARM armed expired VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum
@@ -76,7 +78,9 @@ XNRESETF MEM FIRE reset_mid VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=
 XNRESETE reset_mid expired VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; as XNRESET
 
 * TIES
-XCQB qb VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCSPIKEB spike_b VDD sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCFIREB fire_b VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* The nets that idle high are tied to VDD by small MIMs, so that a fast supply ramp carries them
+* up with it instead of leaving them to the few fF of wiring towards the low nets beside them.
+XCQB qb VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2  ; smallest MIM, 9 fF
+XCSPIKEB spike_b VDD sky130_fd_pr__cap_mim_m3_1 w=4 l=4  ; 37 fF, outweighs the SPIKE output gates
+XCFIREB fire_b VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2  ; smallest MIM, 9 fF
 .ends lif_refractory

@@ -1052,8 +1052,8 @@ load lif_refractory -force
 # SIZES
 # Widths in um. A width list gives the fingers of one device.
 set refractory [dict create \
-    unit_l 8 enable_fingers 4 enable_w 1 \
-    sense_n {0.42} sense_n_l 0.15 sense_p 2 sense_p_w 0.42 \
+    unit_w 0.63 unit_l 8 enable_fingers 4 enable_w 1 \
+    sense_n {0.42} sense_n_l 1 sense_p 2 sense_p_w 2 \
     time_w 2 ties {qb 2 spike_b 4 fire_b 2}]
 dict with refractory {}
 set logic 0.15
@@ -1061,13 +1061,13 @@ set logic 0.15
 # ROWS
 # mirror_a holds the diode and a unit, the rows below it the other units and the latch enable.
 # The unit drains face right, towards the sink trunk.
-set mirror_a [list [list nfet_01v8 0.42 $unit_l {IREF VSS sink} {IREF IREF} none]]
-set mirror_b [list [list nfet_01v8 0.42 $unit_l {VSS sink VSS} {IREF IREF} none]]
+set mirror_a [list [list nfet_01v8 0.42 $unit_l {IREF VSS} {IREF} none] [list nfet_01v8 $unit_w $unit_l {VSS sink} {IREF} none]]
+set mirror_b [list [list nfet_01v8 $unit_w $unit_l {VSS sink VSS} {IREF IREF} none]]
 set mirror_c {}
 for {set k 0} {$k < $enable_fingers} {incr k} {
     lappend mirror_c [list nfet_01v8 $enable_w $logic [expr {$k % 2 ? {latch_en VSS} : {VSS latch_en}}] {IREF} none]
 }
-lappend mirror_c [list nfet_01v8 0.42 $unit_l {VSS sink} {IREF} none]
+lappend mirror_c [list nfet_01v8 $unit_w $unit_l {VSS sink} {IREF} none]
 
 set timer [list \
     [list nfet_01v8 0.42 $logic {VDD sink} {spike_b} none] \
