@@ -13,15 +13,15 @@ XPTIMEF time_mid fire_buf VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.121
 XPTIMEQ timing q time_mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; series with the above
 XCTIME timing VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2  ; smallest MIM, 9.2 fF of the about 15 fF on the node
 
-* DISCHARGE, 6 X IREF
+* DISCHARGE, 5.5 X IREF
 XNREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; 60 nA/um, gm/ID 20, about 0.58 V; 3.4 um2, 6% sigma of t_ref with the units; more area slows the IREF line at power-up
-XNUNIT1 sink IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  ; 1.5 copies of the diode, 37.5 nA
-XNUNIT2 sink IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  ; 1.5 copies of the diode, 37.5 nA
-XNUNIT3 sink IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  ; 1.5 copies of the diode, 37.5 nA
-XNUNIT4 sink IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  ; 1.5 copies of the diode, 37.5 nA
+XNUNIT1 sink IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.58 l=8 ad=0.1682 as=0.1682 pd=1.74 ps=1.74  ; 1.38 copies of the diode, 34.5 nA
+XNUNIT2 sink IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.58 l=8 ad=0.1682 as=0.1682 pd=1.74 ps=1.74  ; 1.38 copies of the diode, 34.5 nA
+XNUNIT3 sink IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.58 l=8 ad=0.1682 as=0.1682 pd=1.74 ps=1.74  ; 1.38 copies of the diode, 34.5 nA
+XNUNIT4 sink IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.58 l=8 ad=0.1682 as=0.1682 pd=1.74 ps=1.74  ; 1.38 copies of the diode, 34.5 nA
 
 * STEERING
-* The units run all the time and their 150 nA is steered to VDD between pulses. Switching them on
+* The units run all the time and their 138 nA is steered to VDD between pulses. Switching them on
 * and off moved their channel charge onto the IREF line and the timing node, which doubled the
 * discharge current at the start of each pulse and made t_ref hang on the line's capacitance.
 XNSTEERF timing fire_buf sink VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; switch

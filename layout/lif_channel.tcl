@@ -1052,7 +1052,7 @@ load lif_refractory -force
 # SIZES
 # Widths in um. A width list gives the fingers of one device.
 set refractory [dict create \
-    unit_w 0.63 unit_l 8 enable_fingers 4 enable_w 1 \
+    unit_w 0.58 unit_l 8 enable_fingers 4 enable_w 1 \
     sense_n {0.42} sense_n_l 1 sense_p 2 sense_p_w 2 \
     time_w 2 ties {qb 2 spike_b 4 fire_b 2}]
 dict with refractory {}

@@ -36,7 +36,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lif.demo")
     parser.add_argument("trace", help="spike.txt of a spike bench run")
     parser.add_argument("output", help="PNG to write")
-    parser.add_argument("--title", default="Power-up at 20 nA, typical corner, schematic")
+    parser.add_argument("--title", default="Power-up at 20 nA, typical corner, extracted layout")
     parser.add_argument("--from-us", type=float, default=0.0)
     parser.add_argument("--to-us", type=float, default=200.0)
     args = parser.parse_args(argv)

@@ -12,8 +12,8 @@ Vidd vdd vdd_ip 0
 * BIAS CURRENTS
 * Each turns on with the supply and cannot lift its pin above VDD, as the PMOS sources of lif_bias would not.
 Bith vdd ith I = 100n * min(max(v(vdd)/{vdd}, 0), 1) * (1 - exp(-max(v(vdd) - v(ith), 0)/0.05))
-Bitail vdd itail I = 100n * min(max(v(vdd)/{vdd}, 0), 1) * (1 - exp(-max(v(vdd) - v(itail), 0)/0.05))
-Bicmp vdd icmp I = 50n * min(max(v(vdd)/{vdd}, 0), 1) * (1 - exp(-max(v(vdd) - v(icmp), 0)/0.05))
+Bitail vdd itail I = 200n * min(max(v(vdd)/{vdd}, 0), 1) * (1 - exp(-max(v(vdd) - v(itail), 0)/0.05))
+Bicmp vdd icmp I = 25n * min(max(v(vdd)/{vdd}, 0), 1) * (1 - exp(-max(v(vdd) - v(icmp), 0)/0.05))
 Biref vdd iref I = 25n * min(max(v(vdd)/{vdd}, 0), 1) * (1 - exp(-max(v(vdd) - v(iref), 0)/0.05))
 
 * MEMBRANE
@@ -23,7 +23,7 @@ Cmem mem 0 1.6p
 Xcomparator mem ith itail icmp fire vdd_ip 0 lif_comparator
 Xrefractory fire mem iref spike vdd_ip 0 lif_refractory
 
-* PIN WIRES AS IN LIF_CHANNEL
+* PIN WIRES
 Cw_mem mem 0 20f
 Cw_ith ith 0 5f
 Cw_itail itail 0 3f

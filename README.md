@@ -23,40 +23,46 @@ A leaky integrate-and-fire neuron channel for an event-driven wearable biosignal
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads, no layout), from `signoff run signoff/lif.toml` in the CI run of the last commit, at tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V) and ff_hot (70 C, 1.98 V). The worst corner is given. Rows that are not met stand in signoff/pending with their reason.
+The table gives every row of the specification on the extracted channel (Magic's layout, capacitance only), from `signoff run signoff/lif.toml` with the layout of `make layout`, at tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V) and ff_hot (70 C, 1.98 V). The schematic figures beside them come from the same configuration with the layout key removed, run on the same cells (a scratch copy in build/, not part of CI). Both runs used the cells and layout of this commit. Rows not met stand in signoff/pending.
 
-| Row | Limit | Worst figure | Where | Status |
+| Row | Limit | Extracted, tt / ss_cold / ff_hot | Schematic, tt / ss_cold / ff_hot | Status |
 |---|---|---|---|---|
-| function_typical, smallest spike swing | at least 90% | 100.1% | tt | met |
-| function, smallest spike swing | at least 90% | 0.0008% | ff_hot | missed, power-up pulse |
-| startup, first of five regular spikes | at most 200 us | 84.4 us | ss_cold | met |
-| rate_20n | 25 to 60 kHz | 28.4 kHz (36.3 at tt, 47.7 at ff_hot) | ss_cold | met |
-| linearity, 2 to 100 nA | at most 5% | 2.26% at ff_hot, not printed at ss_cold | ss_cold | not measured at ss_cold |
-| linearity_stretch | at most 2% | as above | | stretch, not measured |
-| ripple_10mhz | at most 3% | 1.32% | ss_cold | met |
-| ripple_1mhz | at most 3% | 0.43% | ss_cold | stretch, met |
-| supply_step, 1.62 to 1.98 V | at most 5% | 0.41% | ss_cold | met |
-| mismatch, sigma/mean at 20 nA, 30 samples | at most 0.05 | 0.032 | tt | met |
-| no_fire, 0.5 nA at 70 C | 0 spikes | 1 | every corner | missed, power-up pulse |
-| supply_current at 20 nA | at most 1.2 uA | 0.565 uA | tt | met |
-| model_agreement | at most 5% | | | not built |
+| function_typical, smallest spike swing at tt | at least 90% | 100.2% | 100.9% | met |
+| function, smallest spike swing | at least 90% | 100.2% / 100.6% / 100.1% | 100.9% / 101.1% / 100.8% | met |
+| startup, first of five regular spikes | at most 200 us | 77.7 us / 89.8 us / 65.6 us | 72.1 us / 83.4 us / 61.0 us | met |
+| rate_20n, rate at 20 nA | 25 to 60 kHz | 36.12 kHz / 28.29 kHz / 47.25 kHz | 39.37 kHz / 30.54 kHz / 52.23 kHz | met |
+| linearity, 2 to 100 nA | at most 5% | 1.63% / 1.34% / 2.06% | 0.86% / 0.69% / 1.10% | met |
+| linearity_stretch, 2 to 100 nA | at most 2%, stretch | 1.63% / 1.34% / 2.06% | 0.86% / 0.69% / 1.10% | met at tt and ss_cold, 2.06% at ff_hot (pending) |
+| ripple_10mhz, rate shift, 10 MHz ripple | at most 3% | 0.040% / 0.079% / 0.169% | 0.006% / 0.108% / 0.016% | met |
+| ripple_1mhz, rate shift, 1 MHz ripple | at most 3%, stretch | 0.026% / 0.041% / 0.005% | 0.081% / 0.021% / 0.235% | met |
+| supply_step, rate shift, 1.62 to 1.98 V | at most 5% | 0.066% / 0.056% / 0.191% | 0.049% / 0.009% / 0.124% | met |
+| mismatch, sigma/mean at 20 nA, 30 samples | at most 0.05 | 0.0267 | 0.0347 | met |
+| no_fire, spikes at 0.5 nA, 70 C | 0 | 0 / 0 / 0 | 0 / 0 / 0 | met |
+| supply_current, at 20 nA, tt | at most 1.2 uA | 0.866 uA | 0.832 uA | met |
+| model_agreement, model against transistors at 20 nA | at most 5% | | | not built |
 
-![MEM and SPIKE at power-up, tt, schematic](doc/plots/mem_spike_tt.png)
+The mismatch row is the sigma over the mean of the rate at 20 nA over 30 fixed-seed samples at tt. no_fire runs at 70 C at each corner's process and supply.
 
-The plot comes from `make demo` (spike bench, tt, schematic). It shows the pulse at the end of the supply ramp that keeps the function and no_fire rows open.
+The project's own rows read zero malformed events in the spike, rate and nofire benches and in the power-up bench (a 1 us ramp at 200 nA, a 1 ms ramp at 0.5 nA and a 1 us ramp with the bias sink off) at every corner on the extracted channel. The widest spike of the power-up bench (0.324 us at ff_hot, the first spike after a 1 us ramp at 200 nA, while the bias is still settling) misses its 0.25 us and is pending.
 
-The project's own rows pulses_spike, pulses_rate and pulses_nofire fail any run in which an excursion of SPIKE above 20% of VDD is not a whole spike. They read 3, 2 and 1 malformed events at the worst corner and are pending, with the power-up pulse as the main cause.
+Extracted, the rate at 20 nA reads 7.3 to 9.5% below the schematic. MEM carries 112 fF of wiring, 7% of C_m, of which 72 fF is Magic's count of the metal4 above each C_m square's own plates, so part of that shift is an artefact of the extraction (see the layout note). The drawn refractory's t_ref is 0.07 us longer than the schematic's, which lengthens the dead time and raises the linearity error. The design notes give each move of more than 2% with its cause.
 
-The pre-layout area estimate is 0.0165 mm2 (`make area`: device footprints with contact and spacing margins, doubled for wells and routing). The 8 pF VTH filter is the largest part, ahead of C_m.
+The drawn channel is 103.4 x 104.1 um, 10758 um2 by the LVS run of signoff/lif_channel.toml, which also passes DRC (Magic's full rules and the kit's KLayout deck), LVS and the rate row at 20 nA on the extracted netlist.
+
+![Layout of the channel](doc/plots/layout.png)
+
+![MEM and SPIKE at power-up, tt, extracted layout](doc/plots/mem_spike_tt.png)
+
+The plot comes from `make demo` (spike bench, tt, extracted channel).
 
 ## Use
 
 ```
 make check    # the extractor and area tests (pytest)
-make ci       # the tests, signoff run on each configuration in signoff/, then signoff/pending
+make ci       # the tests, the layout, signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-`make demo` simulates the channel at tt and writes doc/plots/mem_spike_tt.png, `make gmid` regenerates the gm/ID tables in doc/gmid/, and `make area` prints the area estimate. `make layout` draws the layout into build/layout/ with Magic, and `make layout_png` also renders doc/plots/layout.png. doc/layout.md describes the layout, of which the bias, synapse and membrane blocks are drawn so far. `.ci/run` installs what it needs (make and patch from Debian, the Python packages of requirements.txt) and runs `make ci`. Its last full run on a fresh clone, with an empty HOME, took 3 min 24 s on 8 cores and ended SIGNOFF OPEN.
+`make demo` simulates the channel at tt and writes doc/plots/mem_spike_tt.png, `make gmid` regenerates the gm/ID tables in doc/gmid/, and `make area` prints the pre-layout area estimate. `make layout` draws the layout into build/layout/ with Magic (doc/layout.md), and `make layout_png` also renders doc/plots/layout.png. `make crossings` runs the shortest bench of each block at the crossings of the ranges, outside CI (doc/crossings.md). `.ci/run` installs what it needs (make and patch from Debian, the Python packages of requirements.txt) and runs `make ci`. Its last full run on a fresh clone, with an empty HOME, took CI_TIME on 8 cores and ended SIGNOFF OPEN for signoff/lif.toml and SIGNOFF PASS for signoff/lif_channel.toml.
 
 The project needs `signoff`, its sign-off tool, with ngspice and the SKY130 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
@@ -68,6 +74,6 @@ The project needs `signoff`, its sign-off tool, with ngspice and the SKY130 kit 
 | benches/ | channel benches; benches/blocks/ for the block benches, benches/lib/ for the shared fixture |
 | layout/ | the Magic Tcl script that draws the layout, and its plot script |
 | lif/ | the rate and linearity extractor, the gm/ID table generator, the area estimate, the demo plot |
-| signoff/ | lif.limits.toml (locked copy of the limits), lif.toml, pending |
+| signoff/ | lif.limits.toml and lif_channel.limits.toml (locked copies of the limits), lif.toml (the channel's rows), lif_channel.toml (the drawn channel), pending |
 | tests/ | pytest; tests/cases (own inputs), tests/faults (planted-bug patches) |
-| doc/ | block notes, design notes, design review, layout notes, gm/ID tables, the Pelgrom note, plots |
+| doc/ | block notes, design notes, design review, layout notes, the crossings, gm/ID tables, the Pelgrom note, plots |

@@ -137,3 +137,25 @@ A Magic extraction of single generated squares gave 55.3 fF between the plates o
 
 Once the fixture's sources no longer followed the ripple, the rippled run still read 103.85 nA of bias against 100.01 nA in the clean run (ripple bench, tt). The ammeter sat between the 0.5 pF of the source and the pin, so it carried the displacement current of every ripple edge, and a gear run does not integrate that current to the charge it moves (a scratch run read 3.12 pC for 3.0 pC). A monitor of the source's own current read 99.99 nA in both runs. The ammeters now sit before the capacitors, and the clean and rippled runs read 19.995 nA and 100.01 nA alike.
 
+
+## t_ref doubled by the timing node's wiring
+
+The first extraction of the drawn channel gave SPIKE widths of 0.280, 0.251 and 0.352 us at tt, ss_cold and ff_hot (rate bench at 20 nA), against 0.17 to 0.19 us on the schematic. The timing node ran through three routing channels and carried about 11 fF of wiring beside the 9.2 fF MIM and the device capacitance, so the node held about 25 fF. Besides, the trip point of the sense inverter was referred to VSS through its strong NMOS and fell to 0.51 V at ff_hot, which gave ff_hot the longest ramp. Redrawing the refractory with a shorter timing node alone brought tt to 0.258 us. The discharge units are now 0.63/8 against the 0.42/8 diode (150 nA in all). With that alone t_ref read 0.151, 0.179 and 0.225 us at ss_cold, tt and ff_hot. The sense inverter now has a strong PMOS stack (2 x 2/0.15) against a 0.42/1 NMOS, which puts the trip about 1 V below VDD at every corner. Extracted, t_ref then read 0.183, 0.166 and 0.184 us (rate bench), but 0.146 us at the crossing of ss, 0 C and 1.62 V with resistors and capacitors low, so the units were trimmed to 0.58/8 (138 nA). t_ref now reads 0.198, 0.184 and 0.195 us, and 0.162 us at that crossing. The steered current costs 38 nA more of supply than the first cut's.
+
+## Power-up runt on the extracted channel
+
+The extracted channel gave a runt of SPIKE (8 ns, 26% of VDD) 0.5 us into the 1 us supply ramps at tt and ss_cold, which the schematic did not show. The refractory was redrawn with the nets that idle low and those that idle high in separate groups of buses, and with small MIMs tying qb, spike_b and fire_b to VDD. The powerup bench on the extracted channel then shows no malformed event at any corner. Which of the two changes removed the runt was not separated.
+
+## Wide spikes while the bias settles
+
+After a 1 us supply ramp at 200 nA the first spikes are wider than the later ones: 0.277 against 0.197 us at tt, and 0.334 against 0.194 us at ff_hot (power-up bench, extracted). The IBIAS line carries about 2.4 pF of PMOS gates, which a fast ramp lifts to about 0.7 V below VDD. The 100 nA sink then needs 10 to 12 us to pull it to its operating point, so IREF and the discharge units are still 20 to 45% short when the first spikes come, and VTH is only a few tens of mV because it follows ITH through R_th C_TH. The widths follow IREF and settle within about 15 us. No change inside the refractory helps, because every current of the channel comes from that line. A start-up kick on the IBIAS line or a smaller gate load on it would, and neither was tried. powerup_width_max stays pending with this figure.
+
+## Rows that moved by more than 2% from the schematic to the extracted channel
+
+Both runs are `signoff run` of signoff/lif.toml on the same cells, once with the layout key (extracted, capacitance only) and once with it removed (schematic, no wire loads).
+
+- rate_20n fell by 8.3, 7.3 and 9.5% at tt, ss_cold and ff_hot. MEM carries 112 fF of extracted capacitance, 7% of C_m, and 72 fF of it is Magic's count of the metal4 above each C_m square's own plates (see the layout note), so about two thirds of the shift may be an artefact of the extraction. The longer t_ref adds about 0.3%. The rest, up to 2% at ff_hot, was not traced.
+- startup grew by 7.7% at every corner, as the first spikes follow the larger MEM capacitance.
+- linearity grew from 0.86, 0.69 and 1.10% to 1.63, 1.34 and 2.06%. The drawn refractory's t_ref is 0.07 us longer than on the schematic, which is about 1.4% of the period at 100 nA and bends the top of the transfer by that much.
+- supply_current grew by 4.1% at tt (0.832 to 0.866 uA), the wiring of the switching nets charged at each spike.
+- ripple_10mhz, ripple_1mhz and supply_step are all below 0.25% in both runs. Their moves, up to 0.15 points either way, were not traced.

@@ -2,7 +2,7 @@
 
 The layout is drawn by one Magic Tcl script, layout/lif_channel.tcl, which places the kit's device generators (`magic::gencell`) and wires them by hand. `make layout` runs it in batch Magic and writes build/layout/lif_channel.mag and lif_channel.gds, with every block cell and generated device beside them. Nothing under build/ is committed. `make layout_png` also renders doc/plots/layout.png from the GDS with KLayout. Magic exits with 0 when the script stops on an error, so `make layout` fails when no GDS was written.
 
-Every block is its own cell, named as its subcircuit, and the top cell lif_channel places the five blocks and holds the wiring between them. The bias and the comparator are drawn to their revised schematics, with eight ITAIL units and one ICMP unit in the bias and C_TH as two 25 um squares, which are not yet in cells/ (see Checks).
+Every block is its own cell, named as its subcircuit, and the top cell lif_channel places the five blocks and holds the wiring between them. Every block is drawn to its subcircuit in cells/, and LVS matches each one against it.
 
 ![Layout of the channel](plots/layout.png)
 
@@ -31,8 +31,8 @@ Sizes are the bounding boxes of the block cells in build/layout, read in Magic. 
 | lif_bias | 80.6 x 45.5 | 3666 | eleven rows of 0.42/17 PMOS units, the VBC sink row, the cascode row, VBP bypass MIM |
 | lif_synapse | 100.4 x 20.9 | 2100 | two PMOS rows with their cascodes, two NMOS rows with the self-cascode tops |
 | lif_membrane | 48.5 x 30.2 | 1462 | eight rows of leak units with the leg switches, C_m over them, ILK bypass MIM |
-| lif_comparator | 77.0 x 75.0 | 5789 | rows of 22.3 x 28.1 um in the slot, R_th beside the bias, C_TH over the bias rows |
-| lif_refractory | 24.0 x 36.4 | 875 | one PMOS row, two NMOS rows, three rows of the IREF mirror, the timing MIM |
+| lif_comparator | 77.0 x 74.1 | 5706 | rows of 22.3 x 28.1 um in the slot, R_th beside the bias, C_TH over the bias rows |
+| lif_refractory | 23.1 x 37.1 | 858 | three rows of the IREF mirror, the timer row, one PMOS row, the logic row, the timing and tie MIMs |
 | lif_channel | 103.4 x 104.1 | 10758 | the five blocks, the supply rails and the wiring between the blocks |
 
 The comparator's bounding box spans C_TH and R_th, so its area counts part of the bias.
@@ -84,7 +84,7 @@ The device sizes sit in one dictionary (`comparator`) at the head of the block, 
 
 ### lif_refractory
 
-The PMOS row is on top, in one n-well, followed by the buffer row (the NMOS of the FIRE buffer, the latch output, the SPIKE buffer, XNSENSE and XNARM), the timer row (steering, flush, latch set and hold, XNENABLE as four 1 um fingers, and the three reset devices in one diffusion) and three rows of the IREF mirror (the diode with one unit, two units, one unit). XPOUT is two 1 um fingers and XNSENSE two of 0.7 um. The inner nodes time_mid, latch_mid and both sense nodes are metal1 links. The channels under the PMOS row and the two NMOS rows are split. The 2 x 2 um timing MIM lies over the first mirror row. Trunks that reach the bottom (VSS, VDD, MEM, SPIKE, sink) are outermost, so the mirror rows run under the other trunks.
+The three rows of the IREF mirror are on top, right under the IREF track from the bias, so the IREF line stays short and no switching net runs beside it. They hold the diode with one unit, two units, and the latch enable (four 1 um fingers) with the last unit. The timer row (steering, flush and idle switches), the PMOS row in one n-well and the logic row (FIRE buffer, latch, SPIKE buffer, sense NMOS and the three reset devices in one diffusion) follow. The unit drains, the steering switches and the devices on the timing node stand at the right end of their rows, on short sink and timing trunks beside the 2 x 2 um timing MIM, while IREF and the logic trunks stand on the left. In the channels the buses of nets that idle low lie next to each other, apart from those that idle high, so that no idle-low net is lifted by its neighbours while the supply ramps up. XPOUT is two 1 um fingers. The inner nodes time_mid, latch_mid and the sense node are metal1 links. The tie MIMs on qb, spike_b and fire_b lie over the rows.
 
 ## Floorplan of the channel
 
@@ -95,7 +95,7 @@ Coordinates are in um in lif_channel, with the origin at the lower left of the b
 | lif_synapse | 0.5 to 100.9 | 0.5 to 21.4 |
 | lif_membrane | 0.5 to 49.0 | 25.4 to 55.6 |
 | lif_bias | 0.5 to 81.1 | 58.6 to 104.1 |
-| lif_refractory | 50.3 to 74.3 | 21.7 to 58.1 |
+| lif_refractory | 50.4 to 73.5 | 21.0 to 58.1 |
 | lif_comparator rows | 76.3 to 98.6 | 28.7 to 56.8 |
 | R_th | 82.5 to 91.6 | 58.9 to 103.7 |
 | C_TH | 21.7 to 75.7 | 60.9 to 86.3 |
@@ -125,31 +125,31 @@ VSS is tied to the substrate by the p-taps of every block and by a p-tap in the 
 
 ## Checks
 
-The channel was checked with a scratch configuration of kind analog, build/channel.toml, which lists the five blocks and lif_channel with the three corners of the channel, `layout = "build/layout/{cell}.mag"` and `mag_path = ["build/layout"]`. LVS ran against copies of the schematics in build/cells without the estimated wire loads (the Cw_ lines), because signoff refuses ideal elements in a schematic it matches. The copies of lif_bias and lif_comparator are the revised schematics (eight ITAIL units and one ICMP unit, C_TH as two 25 um squares), which differ from cells/lif_bias.spice and cells/lif_comparator.spice on this branch.
+signoff/lif_channel.toml (kind analog) lists the five blocks and lif_channel with `layout = "build/layout/{cell}.mag"`, the rate row at 20 nA and the recorded area. `make ci` runs `make layout` and then this configuration.
 
 | Check | Command | Result | Time |
 |---|---|---|---|
-| build | `make layout` | writes build/layout | 1.5 s |
-| DRC, six cells | `signoff run build/channel.toml --only drc,lvs` | pass, Magic full rules and the kit's KLayout deck on one thread | 13 s |
-| LVS, six cells | as above | pass; lif_channel matches uniquely with 133 devices and 73 nets | 4 s |
-| extraction | `signoff extract build/channel.toml lif_channel` | writes build/extracted/lif_channel.spice | 4 s |
-| plot | `make layout_png` | writes doc/plots/layout.png | 1.7 s |
+| build | `make layout` | writes build/layout | 2 s |
+| DRC, six cells | `signoff run signoff/lif_channel.toml --only drc,lvs` | pass, Magic full rules and the kit's KLayout deck on one thread | 15 s |
+| LVS, six cells | as above | pass | 5 s |
+| extraction | `signoff extract signoff/lif_channel.toml lif_channel` | writes build/extracted/lif_channel.spice | 4 s |
+| plot | `make layout_png` | writes doc/plots/layout.png | 2 s |
 
-The planted fault tests/faults/untied_cascode_wells.patch leaves out the cuts that tie the two cascode well taps to their sources. Applied to a copy, it fails LVS on lif_comparator and lif_channel (two floating well nets) and passes DRC. It is not listed in a signoff configuration yet. Density and antenna rules were not run, and the extracted channel has not been simulated.
+The planted fault tests/faults/untied_cascode_wells.patch leaves out the cuts that tie the two cascode well taps to their sources. signoff/lif_channel.toml applies it to a copy, rebuilds the layout and expects LVS to fail, which it does (two floating well nets). tests/faults/swapped_pair_inputs.patch swaps the pair's gates in both the comparator schematic and the script, and signoff/lif.toml expects the rows to catch it. Density and antenna rules were not run.
 
 ## Extracted wiring
 
-Magic's capacitance (parasitics "c") from the extraction above, summed over all neighbours of a net, from the extracted layout.
+Magic's capacitance (parasitics "c") of the extracted channel as the rate bench at tt simulated it, summed over all neighbours of a net. The schematics no longer carry wire loads, and the column on the right gives the estimates they carried before the layout.
 
 | Net | Extracted (fF) | Of which MIM self-coupling (fF) | Estimate in the schematic (fF) |
 |---|---|---|---|
-| MEM | 117 | 72 | 20 |
+| MEM | 112 | 72 | 20 |
 | ITH (VTH) | 140 | 111 | 5 |
 | ICMP | 31 | | 3 |
 | ITAIL | 58 | | 3 |
-| IREF | 39 | | 3 |
-| FIRE | 26 | 2 | 2, besides the 32 fF XCFIRE |
-| timing node of the refractory | 21 | 0.5 | 1 |
+| IREF | 31 | | 3 |
+| FIRE | 25 | 2 | 2, besides the 32 fF XCFIRE |
+| timing node of the refractory | 12 | 0.5 | 1 |
 | gain node | 20 | | 1 |
 | mem_drain, th_drain | 11, 9 | | 1, 1 |
 | VBC | 84 | | 5 |

@@ -43,7 +43,7 @@ The supply immunity of the channel is kept. Every current source in the block is
 
 ## Results
 
-All figures come from the schematic, with `signoff sim` on a scratch configuration that adds the block benches to signoff/lif.toml, one run per bench and corner, no mismatch. Both benches connect lif_comparator and lif_refractory (as on main) with ideal bias currents that turn on with the supply (ITH 100 nA, ITAIL 200 nA, ICMP 25 nA, IREF 25 nA), charge MEM with a current into 1.6 pF, ramp VDD in 10 us through 1 Ohm, add the pin wire loads of lif_channel and load SPIKE with a kit inv_1 and 20 fF.
+All figures come from the schematic, with `signoff sim signoff/lif.toml BENCH --corner CORNER`, one run per bench and corner, no mismatch, on the final cells. Both benches connect lif_comparator and the final lif_refractory with ideal bias currents that turn on with the supply (ITH 100 nA, ITAIL 200 nA, ICMP 25 nA, IREF 25 nA), charge MEM with a current into 1.6 pF, ramp VDD in 10 us through 1 Ohm, add estimated pin wire loads and load SPIKE with a kit inv_1 and 20 fF.
 
 ### Firing edge and dead time (benches/blocks/comparator.sp)
 
@@ -51,16 +51,18 @@ The firing edge is FIRE through 10% of VDD, before the reset it starts moves MEM
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| MEM minus VTH at the firing edge, 2 nA (mV) | -4.45 | -4.56 | -4.33 |
-| same, 20 nA (mV) | -1.15 | -1.27 | -0.91 |
-| same, 100 nA (mV) | 7.68 | 7.62 | 8.13 |
-| same, 200 nA (mV) | 16.63 | 16.73 | 17.41 |
-| Crossing to FIRE at 50%, 100 nA (us) | 0.127 | 0.127 | 0.135 |
-| Crossing to FIRE at 50%, 200 nA (us) | 0.138 | 0.139 | 0.144 |
-| SPIKE width, 100 nA (us) | 0.147 | 0.159 | 0.152 |
-| t_dead, crossing to release of MEM, 100 nA (us) | 0.287 | 0.288 | 0.287 |
+| MEM minus VTH at the firing edge, 2 nA (mV) | -4.47 | -4.58 | -4.35 |
+| same, 20 nA (mV) | -1.33 | -1.46 | -1.08 |
+| same, 100 nA (mV) | 7.09 | 6.92 | 7.54 |
+| same, 200 nA (mV) | 15.47 | 15.56 | 16.21 |
+| Crossing to FIRE at 50%, 100 nA (us) | 0.117 | 0.116 | 0.124 |
+| Crossing to FIRE at 50%, 200 nA (us) | 0.128 | 0.129 | 0.134 |
+| SPIKE width on the schematic, 100 nA (us) | 0.120 | 0.118 | 0.116 |
+| t_dead, crossing to release of MEM, 100 nA (us) | 0.256 | 0.252 | 0.244 |
 
-For the model, the comparator is a static offset of about -4.5 mV (it fires before MEM reaches VTH) and a first stage that integrates the MEM slope. The slope is 1.25, 12.5, 62.5 and 125 mV/us at 2, 20, 100 and 200 nA. Taking the 2 nA figure as the static offset, the excess at tt is 3.3, 12.1 and 21.1 mV at 20, 100 and 200 nA, a little less than proportional to the slope.
+The schematic's timing node lacks the wiring of the drawn refractory, so the SPIKE width reads about 0.12 us here against 0.18 to 0.20 us on the extracted channel, and t_dead there is longer by about 0.08 us (see the refractory note).
+
+For the model, the comparator is a static offset of about -4.5 mV (it fires before MEM reaches VTH) and a first stage that integrates the MEM slope. The slope is 1.25, 12.5, 62.5 and 125 mV/us at 2, 20, 100 and 200 nA. Taking the 2 nA figure as the static offset, the excess at tt is 3.1, 11.6 and 19.9 mV at 20, 100 and 200 nA, a little less than proportional to the slope.
 
 ### Threshold at the firing edge (benches/blocks/kickback.sp)
 
@@ -70,14 +72,14 @@ Each reset drops MEM by about 0.3 V, the tail follows it down, and the gate capa
 |---|---|---|---|
 | VTH idle (mV) | 300.01 | 345.01 | 255.01 |
 | VTH above idle at the firing edge, 20 nA (mV) | 0.43 | 0.48 | 0.36 |
-| same, 100 nA (mV) | 0.76 | 0.80 | 0.69 |
-| same, 200 nA (mV) | 0.83 | 0.85 | 0.76 |
-| Spread over 2 to 200 nA (mV) | 0.83 | 0.85 | 0.76 |
+| same, 100 nA (mV) | 0.75 | 0.79 | 0.68 |
+| same, 200 nA (mV) | 0.82 | 0.84 | 0.75 |
+| Spread over 2 to 200 nA (mV) | 0.82 | 0.84 | 0.75 |
 | R_th C_TH (us) | 7.7 | 9.9 | 5.8 |
 | 7 R_th C_TH after the ramp (us) | 54 | 69 | 40 |
 | VTH within 1% of final, 4.6 R_th C_TH (us) | 35 | 46 | 27 |
 
-The spread stays within 1 mV at every corner. VTH is within 1% of final at 46 us at ss_cold, well before the first regular spike of the spike bench there (83.6 us). A transfer window that opens 7 R_th C_TH after the ramp must therefore open after 69 us at ss_cold.
+The spread stays within 1 mV at every corner. VTH is within 1% of final at 46 us at ss_cold, well before the first regular spike of the spike bench there (89.8 us on the extracted channel, full signoff run). A transfer window that opens 7 R_th C_TH after the ramp must therefore open after 69 us at ss_cold.
 
 We also tried to cut the charge at its source. Capping the MEM-side current with a 150 nA sink under the clamp pins the tail to the VTH side while MEM is low, and halves the spread in a scratch run at tt, but it added about 20 ns to the firing delay at 100 nA and more at 200 nA. We kept the plain clamp and the larger filter.
 
@@ -98,7 +100,7 @@ The clamp and the gain-node mirrors reach the input only through the small surpl
 
 ## Supply current
 
-The block draws ITH (100 nA), ITAIL (200 nA) and ICMP (25 nA) continuously, plus the pull-up branch, which copies the VTH-side current twice. That current grows exponentially as MEM nears VTH. By hand (the tail current times nU_T/VTH, twice) it averages about 45 nA over a period, which roughly accounts for the rise below. The power bench at tt (channel, schematic) reads 0.679 uA, against 0.565 uA with the first cut.
+The block draws ITH (100 nA), ITAIL (200 nA) and ICMP (25 nA) continuously, plus the pull-up branch, which copies the VTH-side current twice. That current grows exponentially as MEM nears VTH. By hand (the tail current times nU_T/VTH, twice) it averages about 45 nA over a period, which roughly accounts for the rise below. The power bench at tt reads 0.866 uA on the extracted channel (full signoff run), of which 138 nA is the refractory's steered discharge current, against 0.565 uA with the first cut.
 
 ## Known limits
 
@@ -108,4 +110,5 @@ The block draws ITH (100 nA), ITAIL (200 nA) and ICMP (25 nA) continuously, plus
 ## What was run and what was not
 
 - Run: both block benches at tt, ss_cold and ff_hot on the final schematic. In scratch runs of the channel with 1 ns largest step, ramps of 1 us and 10 us (60 to 70 us long), 100 us and 1 ms, with 0.5 nA of input, with and without the bias current, at the three corners. With 0.5 nA and the bias current FIRE had no edge and stayed below 0.05 V once VDD was above 0.6 V. With 20 nA (10 us ramp) the first FIRE edge came 0.6 to 1.3 mV below VTH, inside the static offset, and with 200 nA (1 us and 10 us ramps) it came with MEM more than 100 mV above a VTH that was still rising.
-- Not run: a Monte-Carlo run of the final block, the crossings of the ranges, and the block with the refractory being reworked on another branch.
+- Run later: both block benches again on the final cells at the three corners (the tables above), and the comparator bench at the crossings of the ranges (see the crossings note).
+- Not run: a Monte-Carlo run of the final block.

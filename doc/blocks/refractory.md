@@ -14,11 +14,11 @@ The refractory block turns each rising edge of FIRE into one rail-to-rail SPIKE 
 
 ### Timer
 
-The timing node idles at VDD. It carries the smallest MIM (2 x 2 um, 9.2 fF at tt) and about 6 fF of devices and wiring. When FIRE rises the precharge opens and the node ramps down on a fixed current of four times IREF (100 nA). An inverter with a strong NMOS and a weak pull-up of three short PMOS in series watches the node and trips near 0.6 V. Its output (expired) clears the latch and ends the pulse.
+The timing node idles at VDD. It carries the smallest MIM (2 x 2 um, 9.2 fF at tt), about 3 fF of device capacitance and, in the drawn channel, about 12 fF of wiring. When FIRE rises the precharge opens and the node ramps down on a fixed current of six times IREF (150 nA). An inverter with a strong PMOS stack (two 2/0.15 in series) against a weak NMOS (0.42/1) watches the node and trips about 1 V below VDD (0.68, 0.78 and 0.89 V at ss_cold, tt and ff_hot, extracted). Its output (expired) clears the latch and ends the pulse.
 
-The ramp spans VDD - 0.6 V and so grows with the supply, while the small MIM shrinks from ss_cold to ff_hot (11.2, 9.2 and 7.5 fF at ss_cold, tt and ff_hot). The two nearly cancel, and t_ref moves only 9% across the three corners. At the crossings of the ranges (fast at 1.62 V, slow at 1.98 V) they add instead. Those were not run.
+The trip point is referred to VDD through the PMOS threshold, so the ramp is 0.84 to 1.11 V long over the corners and the node (about 30 fF with the larger sense gates) falls at 4.9 to 5.3 V/us. An NMOS-referred trip point made the ramp grow with the supply and with the fast NMOS at ff_hot, and t_ref then moved by 40 to 50% over the corners once the wiring was added. The MIM alone no longer sets t_ref. The wiring is half of the node, so the schematic reads about 0.12 us and the extracted channel 0.18 to 0.20 us. The sizes were chosen on the extracted channel.
 
-The four discharge units are copies of the IREF diode (0.42/8 each, 60 nA/um, gm/ID 20). They conduct all the time, and two switches steer their 100 nA either into the timing node (during FIRE and the pulse) or to VDD through a third switch (between pulses). The units therefore stay in saturation, and neither the IREF line nor the timing node sees their channel charge move. The price is 100 nA of supply current that flows all the time.
+The four discharge units are 0.58/8 against the 0.42/8 IREF diode, 34.5 nA each. They conduct all the time, and two switches steer their 138 nA either into the timing node (during FIRE and the pulse) or to VDD through a third switch (between pulses). The units therefore stay in saturation, and neither the IREF line nor the timing node sees their channel charge move. The price is 138 nA of supply current that flows all the time.
 
 Once the node passes the trip point, a flush path pulls it to VSS for as long as the pulse or FIRE lasts. The expiry is then one clean edge, and a FIRE that is still high cannot chatter the timer around its trip point. The flush opens when both are low, so it never fights the precharge.
 
@@ -44,45 +44,48 @@ The latch is enabled by the IREF line, not by a logic signal, so a bias sink tha
 
 | Device | Size (um) | Reason |
 |---|---|---|
-| IREF diode and 4 units | 0.42/8 each | 60 nA/um, gm/ID 20; more area slows the IREF line, and the first pulse after a fast ramp grows with it |
+| IREF diode | 0.42/8 | 60 nA/um, gm/ID 20 |
+| Discharge units, 4 | 0.58/8 each | 1.38 copies of the diode each, 138 nA in all, sets t_ref with the node capacitance |
 | Timing MIM | 2 x 2 | smallest the generator draws |
-| Sense NMOS | 1.4/0.15 | sets the trip point, and with it t_ref |
-| Sense pull-up | 3 x 0.42/0.15 in series | weak, limits the crowbar current, and still pulls up at low supply |
+| Sense PMOS | 2 x 2/0.15 in series | strong, puts the trip point about 1 V below VDD |
+| Sense NMOS | 0.42/1 | weak, and slow enough that the crowbar current stays small |
 | Latch enable | 4/0.15 | sets in 1 to 4 ns and takes little charge from qb |
+| Ties on qb, fire_b | 2 x 2 MIM to VDD | carry the idle-high nets up with a fast supply ramp |
+| Tie on spike_b | 4 x 4 MIM to VDD | as above, against the gates of the SPIKE output stage |
 | Steering, flush and logic | 0.42/0.15 NMOS, 0.84/0.15 PMOS | minimum |
 | Output inverter | 1/0.15 and 2/0.15 | drives inv_1, 20 fF and the reset gate |
 | Reset NMOS | 0.5/0.5, two of them | about 10 ns on 1.6 pF, about 1 pA off at ff_hot |
 
-By hand, the threshold mismatch of the diode against the mean of the four units is 3.2 mV (3.4 mV um times the narrow-width factor of 1.57 over the root of 3.4 um2, and the root of 1.25 for diode and mean of four), or 6.4% of the discharge current at gm/ID 20. The sense NMOS adds about 1.3%. A fixed-seed run of 30 mismatch samples at tt gave a sigma of 6.6% of the mean t_ref, 0.160 to 0.204 us over the samples. That run used a scratch deck of the block alone with an ideal 25 nA IREF and two FIRE pulses, and is not kept. The IREF unit in lif_bias adds about 1.3% that it does not include.
+By hand, the threshold mismatch of the diode is 2.9 mV (3.4 mV um times the narrow-width factor of 1.57 over the root of 3.4 um2) and that of the mean of the four units 1.2 mV, 3.2 mV together, or 6.3% of the discharge current at gm/ID 20. The sense inverter adds about 1%. A 30-sample mismatch run of the block was made on the first cut (6.6% sigma of t_ref) and has not been repeated on these sizes. The IREF unit in lif_bias adds about 1.3%.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads), with main's comparator, from `signoff sim` at tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V) and ff_hot (70 C, 1.98 V), one run per bench and corner, no mismatch.
+The refractory bench simulates the schematic of the two blocks. The power-up bench and the channel benches simulate the extracted channel. Every figure comes from `signoff sim` or `signoff run` at tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V) and ff_hot (70 C, 1.98 V), one run per bench and corner, no mismatch, on the final cells and layout.
 
 ### Refractory bench
 
-benches/blocks/refractory.sp connects lif_comparator and lif_refractory with ideal bias currents that turn on with the supply (ITH and ITAIL 100 nA, ICMP 50 nA, IREF 25 nA), charges MEM with 100 nA into 1.6 pF, ramps VDD in 10 us through 1 Ohm and loads SPIKE with a kit inv_1 and 20 fF. It runs with a 1 ns largest step. Timing figures are taken on the first firing after 140 us, the pulse counts over the whole run after VDD reached 90%. The release of MEM is the ramp after the reset extrapolated back to the level at which MEM was held. The raw 10 mV crossing is given as well.
+benches/blocks/refractory.sp connects lif_comparator and lif_refractory with ideal bias currents that turn on with the supply (ITH 100 nA, ITAIL 200 nA, ICMP 25 nA, IREF 25 nA), charges MEM with 100 nA into 1.6 pF, ramps VDD in 10 us through 1 Ohm and loads SPIKE with a kit inv_1 and 20 fF. It runs with a 1 ns largest step. Timing figures are taken on the first firing after 140 us, the pulse counts over the whole run after VDD reached 90%. The release of MEM is the ramp after the reset extrapolated back to the level at which MEM was held. The raw 10 mV crossing is given as well.
 
 | Figure | tt | ss_cold | ff_hot | Design value |
 |---|---|---|---|---|
-| t_ref, SPIKE width at 50% (us) | 0.1824 | 0.1775 | 0.1933 | 0.15 to 0.25 |
-| Narrowest and widest spike (us) | 0.1822, 0.1844 | 0.1773, 0.1776 | 0.1893, 0.1933 | 0.15 to 0.25 |
-| Crossing to SPIKE at 50% (us) | 0.7519 | 0.7964 | 0.6973 | |
-| t_dead, crossing to release of MEM (us) | 0.9033 | 0.9374 | 0.8873 | 0.3 |
-| Crossing to MEM above 10 mV (us) | 1.0621 | 1.0895 | 1.0454 | |
-| Lowest MEM during the reset (mV) | -0.20 | 0.06 | -1.02 | |
-| VTH at the crossing (mV) | 299.0 | 340.6 | 254.9 | |
-| Period at 100 nA (us) | 5.860 | 6.582 | 5.100 | |
-| Reset NMOS off current at MEM 0.30 V (pA) | 0.057 | 0.004 | 1.30 | |
-| Events, whole spikes, malformed | 30, 30, 0 | 28, 28, 0 | 33, 33, 0 | 0 malformed |
-| Smallest swing (% of VDD) | 100 | 100 | 96.9 | |
-| Mean VDD current of both blocks (nA) | 213.3 | 123.4 | 787.0 | |
+| t_ref, SPIKE width at 50% (us) | 0.1204 | 0.1179 | 0.1164 | 0.15 to 0.25 extracted |
+| Narrowest and widest spike (us) | 0.1203, 0.1205 | 0.1179, 0.1192 | 0.1162, 0.1164 |  |
+| Crossing to SPIKE at 50% (us) | 0.1233 | 0.1294 | 0.1273 |  |
+| t_dead, crossing to release of MEM (us) | 0.2439 | 0.2589 | 0.2606 | 0.3 |
+| Crossing to MEM above 10 mV (us) | 0.4154 | 0.4153 | 0.4185 |  |
+| Lowest MEM during the reset (mV) | -0.38 | -0.16 | -0.55 |  |
+| VTH at the crossing (mV) | 300.8 | 345.8 | 255.7 |  |
+| Period at 100 nA (us) | 5.166 | 5.896 | 4.437 |  |
+| Reset NMOS off current at MEM near VTH (pA) | 0.057 | 0.004 | 1.298 |  |
+| Events, whole spikes, malformed | 30, 30, 0 | 27, 27, 0 | 34, 34, 0 | 0 malformed |
+| Smallest swing (% of VDD) | 100.0 | 97.4 | 100.0 |  |
+| Mean VDD current of both blocks (nA) | 288.2 | 241.9 | 586.3 |  |
 
-The comparator takes 0.70 to 0.80 us from the crossing to SPIKE, so t_dead misses its 0.3 us at every corner. That share belongs to the comparator. The refractory's own share is t_ref, which sits near the low end of its window. The supply current at tt is about 100 nA above the first cut, which is the steered discharge current. The power bench reads 0.671 uA at tt (0.565 uA on the first cut), inside the 1.2 uA of the specification and above the 0.6 uA that the architecture budgets.
+On the schematic t_ref reads about 0.12 us, because the timing node lacks the 12 fF of wiring of the drawn block. The sizes were set on the extracted channel, where the rate bench reads SPIKE widths of 0.198, 0.184 and 0.195 us at tt, ss_cold and ff_hot, and 0.162 us at the crossing of ss, 0 C and 1.62 V with resistors and capacitors low (see the crossings note). The comparator takes 0.12 to 0.13 us from the crossing to SPIKE, so t_dead meets its 0.3 us on the schematic, and on the extracted channel it is longer by the 0.08 us that t_ref gains there.
 
 ### Power-up bench
 
-benches/blocks/powerup.sp ramps the supply of the whole channel (the fixture of the channel benches) and writes SPIKE and VDD for each case. `python3 -m lif.post powerup` counts every excursion of SPIKE above 20% of VDD once VDD has reached half its final value, and judges each as the channel benches do (through 90% up, below 10% after, 50 ns to 2 us wide). The bench is not part of signoff/lif.toml. Its figures here come from a scratch configuration that lists it with that post step, at a cost of 1.5 to 2 min of CPU a corner. Runs at 0.5 nA last 200 us past the ramp, about seven time constants of VTH at ss_cold. Runs with the sink off last 50 us past the ramp, and runs at 200 nA 40 us past the ramp, with a 2 ns largest step.
+benches/blocks/powerup.sp ramps the supply of the whole channel (the fixture of the channel benches, extracted channel) and writes SPIKE and VDD for each case (`signoff sim signoff/lif.toml powerup_ramps`, about 12 min a corner). `python3 -m lif.post powerup` counts every excursion of SPIKE above 20% of VDD once VDD has reached half its final value, and judges each as the channel benches do (through 90% up, below 10% after, 50 ns to 2 us wide). Runs at 0.5 nA last 200 us past the ramp, about seven time constants of VTH at ss_cold. Runs with the sink off last 50 us past the ramp, and runs at 200 nA 40 us past the ramp, with a 2 ns largest step.
 
 Entries are events and malformed events. At 200 nA the narrowest and widest spike follow, in us.
 
@@ -92,41 +95,35 @@ Entries are events and malformed events. At 200 nA the narrowest and widest spik
 | 0.5 nA, ramp 10 us | 0, 0 | 0, 0 | 0, 0 |
 | 0.5 nA, ramp 100 us | 0, 0 | 0, 0 | 0, 0 |
 | 0.5 nA, ramp 1 ms | 0, 0 | 0, 0 | 0, 0 |
-| sink off, ramp 1 us | 0, 0 | 0, 0 | 1, 0 (0.74 us wide) |
-| sink off, ramp 10 us | 0, 0 | 0, 0 | 1, 0 (0.73 us wide) |
-| sink off, ramp 100 us | 1, 1 (high from 145 us to the end) | 0, 0 | 1, 0 (0.96 us wide) |
-| sink off, ramp 1 ms | 1, 1 (112 us wide) | 0, 0 | 0, 0 |
-| 200 nA, ramp 1 us | 18, 0; 0.182, 0.211 | 16, 0; 0.178, 0.208 | 20, 0; 0.193, 0.224 |
-| 200 nA, ramp 10 us | 20, 0; 0.176, 0.190 | 18, 0; 0.178, 0.201 | 22, 0; 0.158, 0.193 |
+| sink off, ramp 1 us | 0, 0 | 0, 0 | 0, 0 |
+| sink off, ramp 10 us | 0, 0 | 0, 0 | 0, 0 |
+| sink off, ramp 100 us | 0, 0 | 0, 0 | 0, 0 |
+| sink off, ramp 1 ms | 0, 0 | 0, 0 | 0, 0 |
+| 200 nA, ramp 1 us | 12, 0; 0.197, 0.277 | 9, 0; 0.183, 0.235 | 14, 0; 0.194, 0.334 |
+| 200 nA, ramp 10 us | 13, 0; 0.197, 0.274 | 11, 0; 0.183, 0.235 | 17, 0; 0.194, 0.302 |
 
-Every event with the sink off comes from the comparator. In each of them FIRE goes high with no bias current and stays high for microseconds (for example from 3.9 to 9.0 us after a 1 us ramp at ff_hot, with ICMP at VDD), and the leakage of the off sink has put 0.2 to 0.3 V on the IREF line, enough for the latch enable to set the latch. Once the comparator keeps FIRE low with no bias current these events go. On the refractory side, an enable that ignores a leaking IREF line would need a current comparator or a keeper on qb. A keeper gated by the IREF line was tried, and its channel charge kicked the line at every set and lengthened t_ref by 13 to 50%.
-
-At 200 nA the first spike comes while the bias lines are still settling, so its width follows IREF at that moment. After a 1 us ramp IREF is still low, and the first spike is 16% wider than the later ones (0.224 against 0.193 us at ff_hot). After a 10 us ramp at ff_hot IREF overshoots, and the first two spikes are 18% narrower (0.158 against 0.193 us). Both come from the settling of lif_bias.
+No case gives a false or malformed event. At 200 nA the first spikes come while the bias is still settling, and their width follows IREF at that moment. After a fast ramp the IBIAS line, with about 2.4 pF of PMOS gates, starts about 0.7 V below VDD and the 100 nA sink needs 10 to 12 us to pull it to its operating point. The first spike after a 1 us ramp is then 0.277 us wide at tt and 0.334 us at ff_hot, against 0.197 and 0.194 us once settled, and the widths settle within about 15 us. This misses the 0.25 us of the window at tt and ff_hot and stands in signoff/pending (powerup_width_max). The cure lies in the bias start-up, not in the refractory.
 
 ### Channel benches
 
-The channel benches on this refractory and main's comparator, signoff sim, one corner at a time:
+From the full `signoff run signoff/lif.toml` on the extracted channel:
 
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| spike | swing_pct | 102.1 | 102.7 | 100.2 |
-| spike | first_us | 72.0 | 82.1 | 61.5 |
-| spike | events, malformed | 16, 0 | 12, 0 | 21, 0 |
-| rate | f_khz | 36.03 | 28.24 | 47.32 |
-| rate | malformed | 0 | 0 | 0 |
-| nofire, 70 C | spikes, malformed | 0, 0 | 0, 0 | 0, 0 |
-| nofire, 70 C | vmem_max_mv | 18.5 | 18.7 | 18.2 |
-| powerup | malformed, false_events | 0, 0 | 0, 0 | 0, 1 |
-| powerup | narrowest_us, widest_us | 0.182, 0.211 | 0.178, 0.208 | 0.193, 0.224 |
-| power | idd_ua | 0.671 | not run | not run |
-
-The powerup bench (benches/powerup.sp, rows powerup_pulses, powerup_quiet, powerup_width_min and powerup_width_max) runs the 1 us ramp at 200 nA, the 1 ms ramp at 0.5 nA and the 1 us ramp with the sink off, in 45 to 55 s of CPU a corner. Its one false event at ff_hot is the comparator event of the power-up bench above.
+| spike | swing_pct | 100.2 | 100.6 | 100.1 |
+| spike | first regular spike (us) | 77.7 | 89.8 | 65.6 |
+| rate | f_khz at 20 nA | 36.12 | 28.29 | 47.25 |
+| spike, rate, nofire | malformed | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| nofire, 70 C | spikes | 0 | 0 | 0 |
+| powerup | malformed, false events | 0, 0 | 0, 0 | 0, 0 |
+| powerup | narrowest, widest (us) | 0.182, 0.258 | 0.165, 0.212 | 0.182, 0.324 |
+| power | idd_ua | 0.866 | not run | not run |
 
 ### Time step
 
-The timer trips on a slow ramp that the step control does not see coming. With a 50 ns largest step, as in the spike and rate benches, 2 of 9 spikes in a 250 us scratch run of the spike bench at ff_hot read 162 and 177 ns instead of 192.7 ns (4 of 21 in the 500 us spike bench run above). The latch flips in one step before the node reaches the trip point. With 10 ns one spike in 9 is short, and with 5 ns or 2 ns all read 192.6 to 192.7 ns. The rate at 20 nA moves by 0.1% between 50 ns and 5 ns (47.348 and 47.300 kHz). At 100 nA a short spike shortens its period by up to about 0.6%. The power-up bench and the refractory bench use 2 ns and 1 ns for that reason.
+This study was made on the first cut of the one-shot, before the channel benches moved to gear integration with a step cap near a thousandth of the period. The timer trips on a slow ramp that the step control does not see coming. With a 50 ns largest step, 2 of 9 spikes in a 250 us scratch run of the spike bench at ff_hot read 162 and 177 ns instead of 192.7 ns. The latch flips in one step before the node reaches the trip point. With 10 ns one spike in 9 is short, and with 5 ns or 2 ns all read 192.6 to 192.7 ns. The rate at 20 nA moves by 0.1% between 50 ns and 5 ns (47.348 and 47.300 kHz). At 100 nA a short spike shortens its period by up to about 0.6%. The power-up bench and the refractory bench use 2 ns and 1 ns for that reason.
 
 ## What was run and what was not
 
-- Run: the refractory and power-up block benches and the spike, rate, nofire and powerup channel benches at tt, ss_cold and ff_hot, and the power bench at tt, on the final schematic. The 30-sample mismatch run at tt on a scratch deck.
-- Not run: the transfer, ripple and vstep benches, the kickback bench, mismatch at the other corners, and the crossings of the ranges.
+- Run: the refractory bench and the power-up bench at tt, ss_cold and ff_hot on the final cells, the full signoff run of the channel benches on the extracted channel, and the refractory and power-up benches at the crossings of the ranges (see the crossings note).
+- Not run: a mismatch run of t_ref on the final sizes, and the power bench at ss_cold and ff_hot.
