@@ -23,29 +23,29 @@ A leaky integrate-and-fire neuron channel for an event-driven wearable biosignal
 
 ## Results
 
-The table gives every row of the specification on the extracted channel (Magic's layout, capacitance only), from `signoff run signoff/lif.toml` with the layout of `make layout`, at tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V) and ff_hot (70 C, 1.98 V). The schematic figures beside them come from the same configuration with the layout key removed, run on the same cells (a scratch copy in build/, not part of CI). Both runs used the cells and layout of this commit. Rows not met stand in signoff/pending.
+The table gives every row of the specification on the extracted channel (Magic's layout, capacitance only), from `signoff run signoff/lif.toml` in the CI run on a fresh clone of the commit that closed the drawn channel (b386177), at tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V) and ff_hot (70 C, 1.98 V). The schematic figures beside them come from the same configuration with the layout key removed, run on the same cells (a scratch copy in build/, not part of CI). Both runs used the cells and layout of this commit. Rows not met stand in signoff/pending.
 
 | Row | Limit | Extracted, tt / ss_cold / ff_hot | Schematic, tt / ss_cold / ff_hot | Status |
 |---|---|---|---|---|
 | function_typical, smallest spike swing at tt | at least 90% | 100.2% | 100.9% | met |
 | function, smallest spike swing | at least 90% | 100.2% / 100.6% / 100.1% | 100.9% / 101.1% / 100.8% | met |
 | startup, first of five regular spikes | at most 200 us | 77.7 us / 89.8 us / 65.6 us | 72.1 us / 83.4 us / 61.0 us | met |
-| rate_20n, rate at 20 nA | 25 to 60 kHz | 36.12 kHz / 28.29 kHz / 47.25 kHz | 39.37 kHz / 30.54 kHz / 52.23 kHz | met |
-| linearity, 2 to 100 nA | at most 5% | 1.63% / 1.34% / 2.06% | 0.86% / 0.69% / 1.10% | met |
-| linearity_stretch, 2 to 100 nA | at most 2%, stretch | 1.63% / 1.34% / 2.06% | 0.86% / 0.69% / 1.10% | met at tt and ss_cold, 2.06% at ff_hot (pending) |
-| ripple_10mhz, rate shift, 10 MHz ripple | at most 3% | 0.040% / 0.079% / 0.169% | 0.006% / 0.108% / 0.016% | met |
-| ripple_1mhz, rate shift, 1 MHz ripple | at most 3%, stretch | 0.026% / 0.041% / 0.005% | 0.081% / 0.021% / 0.235% | met |
-| supply_step, rate shift, 1.62 to 1.98 V | at most 5% | 0.066% / 0.056% / 0.191% | 0.049% / 0.009% / 0.124% | met |
-| mismatch, sigma/mean at 20 nA, 30 samples | at most 0.05 | 0.0267 | 0.0347 | met |
+| rate_20n, rate at 20 nA | 25 to 60 kHz | 36.10 kHz / 28.28 kHz / 47.22 kHz | 39.36 kHz / 30.52 kHz / 52.20 kHz | met |
+| linearity, 2 to 100 nA | at most 5% | 1.67% / 1.38% / 2.10% | 0.89% / 0.72% / 1.13% | met |
+| linearity_stretch, 2 to 100 nA | at most 2%, stretch | 1.67% / 1.38% / 2.10% | 0.89% / 0.72% / 1.13% | met at tt and ss_cold, 2.10% at ff_hot (pending) |
+| ripple_10mhz, rate shift, 10 MHz ripple | at most 3% | 0.069% / 0.078% / 0.044% | 0.031% / 0.117% / 0.038% | met |
+| ripple_1mhz, rate shift, 1 MHz ripple | at most 3%, stretch | 0.005% / 0.035% / 0.037% | 0.054% / 0.031% / 0.186% | met |
+| supply_step, rate shift, 1.62 to 1.98 V | at most 5% | 0.077% / 0.045% / 0.201% | 0.049% / 0.014% / 0.133% | met |
+| mismatch, sigma/mean at 20 nA, 30 samples | at most 0.05 | 0.0289 | 0.0346 | met |
 | no_fire, spikes at 0.5 nA, 70 C | 0 | 0 / 0 / 0 | 0 / 0 / 0 | met |
-| supply_current, at 20 nA, tt | at most 1.2 uA | 0.866 uA | 0.832 uA | met |
+| supply_current, at 20 nA, tt | at most 1.2 uA | 0.856 uA | 0.821 uA | met |
 | model_agreement, model against transistors at 20 nA | at most 5% | | | not built |
 
 The mismatch row is the sigma over the mean of the rate at 20 nA over 30 fixed-seed samples at tt. no_fire runs at 70 C at each corner's process and supply.
 
-The project's own rows read zero malformed events in the spike, rate and nofire benches and in the power-up bench (a 1 us ramp at 200 nA, a 1 ms ramp at 0.5 nA and a 1 us ramp with the bias sink off) at every corner on the extracted channel. The widest spike of the power-up bench (0.324 us at ff_hot, the first spike after a 1 us ramp at 200 nA, while the bias is still settling) misses its 0.25 us and is pending.
+The project's own rows read zero malformed events in the spike, rate and nofire benches and in the power-up bench (a 1 us ramp at 200 nA, a 1 ms ramp at 0.5 nA and a 1 us ramp with the bias sink off) at every corner on the extracted channel. The widest spike of the power-up bench (0.334 us at ff_hot and 0.277 us at tt, the first spike after a 1 us ramp at 200 nA, while the bias is still settling) misses its 0.25 us and is pending. Steady spikes are 0.183 to 0.197 us wide.
 
-Extracted, the rate at 20 nA reads 7.3 to 9.5% below the schematic. MEM carries 112 fF of wiring, 7% of C_m, of which 72 fF is Magic's count of the metal4 above each C_m square's own plates, so part of that shift is an artefact of the extraction (see the layout note). The drawn refractory's t_ref is 0.07 us longer than the schematic's, which lengthens the dead time and raises the linearity error. The design notes give each move of more than 2% with its cause.
+Extracted, the rate at 20 nA reads 7.4 to 9.5% below the schematic. MEM carries 112 fF of wiring, 7% of C_m, of which 72 fF is Magic's count of the metal4 above each C_m square's own plates, so part of that shift is an artefact of the extraction (see the layout note). The drawn refractory's t_ref is 0.08 us longer than the schematic's, which lengthens the dead time and raises the linearity error. The design notes give each move of more than 2% with its cause.
 
 The drawn channel is 103.4 x 104.1 um, 10758 um2 by the LVS run of signoff/lif_channel.toml, which also passes DRC (Magic's full rules and the kit's KLayout deck), LVS and the rate row at 20 nA on the extracted netlist.
 
@@ -62,7 +62,7 @@ make check    # the extractor and area tests (pytest)
 make ci       # the tests, the layout, signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-`make demo` simulates the channel at tt and writes doc/plots/mem_spike_tt.png, `make gmid` regenerates the gm/ID tables in doc/gmid/, and `make area` prints the pre-layout area estimate. `make layout` draws the layout into build/layout/ with Magic (doc/layout.md), and `make layout_png` also renders doc/plots/layout.png. `make crossings` runs the shortest bench of each block at the crossings of the ranges, outside CI (doc/crossings.md). `.ci/run` installs what it needs (make and patch from Debian, the Python packages of requirements.txt) and runs `make ci`. Its last full run on a fresh clone, with an empty HOME, took CI_TIME on 8 cores and ended SIGNOFF OPEN for signoff/lif.toml and SIGNOFF PASS for signoff/lif_channel.toml.
+`make demo` simulates the channel at tt and writes doc/plots/mem_spike_tt.png, `make gmid` regenerates the gm/ID tables in doc/gmid/, and `make area` prints the pre-layout area estimate. `make layout` draws the layout into build/layout/ with Magic (doc/layout.md), and `make layout_png` also renders doc/plots/layout.png. `make crossings` runs the shortest bench of each block at the crossings of the ranges, outside CI (doc/crossings.md). `.ci/run` installs what it needs (make and patch from Debian, the Python packages of requirements.txt) and runs `make ci`. Its last full run on a fresh clone, with an empty HOME, took 25 min 13 s on 8 cores, shared with a schematic run of the rows and two design jobs, and ended SIGNOFF OPEN for signoff/lif.toml and SIGNOFF PASS for signoff/lif_channel.toml.
 
 The project needs `signoff`, its sign-off tool, with ngspice and the SKY130 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 

@@ -154,8 +154,10 @@ After a 1 us supply ramp at 200 nA the first spikes are wider than the later one
 
 Both runs are `signoff run` of signoff/lif.toml on the same cells, once with the layout key (extracted, capacitance only) and once with it removed (schematic, no wire loads).
 
-- rate_20n fell by 8.3, 7.3 and 9.5% at tt, ss_cold and ff_hot. MEM carries 112 fF of extracted capacitance, 7% of C_m, and 72 fF of it is Magic's count of the metal4 above each C_m square's own plates (see the layout note), so about two thirds of the shift may be an artefact of the extraction. The longer t_ref adds about 0.3%. The rest, up to 2% at ff_hot, was not traced.
+- rate_20n fell by 8.3, 7.4 and 9.5% at tt, ss_cold and ff_hot. MEM carries 112 fF of extracted capacitance, 7% of C_m, and 72 fF of it is Magic's count of the metal4 above each C_m square's own plates (see the layout note), so about two thirds of the shift may be an artefact of the extraction. The longer t_ref adds about 0.3%. The rest, up to 2% at ff_hot, was not traced.
 - startup grew by 7.7% at every corner, as the first spikes follow the larger MEM capacitance.
-- linearity grew from 0.86, 0.69 and 1.10% to 1.63, 1.34 and 2.06%. The drawn refractory's t_ref is 0.07 us longer than on the schematic, which is about 1.4% of the period at 100 nA and bends the top of the transfer by that much.
-- supply_current grew by 4.1% at tt (0.832 to 0.866 uA), the wiring of the switching nets charged at each spike.
-- ripple_10mhz, ripple_1mhz and supply_step are all below 0.25% in both runs. Their moves, up to 0.15 points either way, were not traced.
+- linearity grew from 0.89, 0.72 and 1.13% to 1.67, 1.38 and 2.10%. The drawn refractory's t_ref is 0.08 us longer than on the schematic, which is about 1.5% of the period at 100 nA and bends the top of the transfer by that much.
+- supply_current grew by 4.2% at tt (0.821 to 0.856 uA), the wiring of the switching nets charged at each spike.
+- mismatch fell from 0.0346 to 0.0289. Over 30 samples the sigma has a standard error of about 13%, so the two runs differ by about 1.4 standard errors. It was not traced further.
+- powerup_width_min and powerup_width_max follow t_ref, which the schematic's timing node lacks the wiring for (0.12 against 0.20 us at tt).
+- ripple_10mhz, ripple_1mhz and supply_step are all below 0.21% in both runs. Their moves, up to 0.15 points either way, were not traced.

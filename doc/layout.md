@@ -32,7 +32,7 @@ Sizes are the bounding boxes of the block cells in build/layout, read in Magic. 
 | lif_synapse | 100.4 x 20.9 | 2100 | two PMOS rows with their cascodes, two NMOS rows with the self-cascode tops |
 | lif_membrane | 48.5 x 30.2 | 1462 | eight rows of leak units with the leg switches, C_m over them, ILK bypass MIM |
 | lif_comparator | 77.0 x 74.1 | 5706 | rows of 22.3 x 28.1 um in the slot, R_th beside the bias, C_TH over the bias rows |
-| lif_refractory | 23.1 x 37.1 | 858 | three rows of the IREF mirror, the timer row, one PMOS row, the logic row, the timing and tie MIMs |
+| lif_refractory | 23.1 x 37.1 | 855 | three rows of the IREF mirror, the timer row, one PMOS row, the logic row, the timing and tie MIMs |
 | lif_channel | 103.4 x 104.1 | 10758 | the five blocks, the supply rails and the wiring between the blocks |
 
 The comparator's bounding box spans C_TH and R_th, so its area counts part of the bias.

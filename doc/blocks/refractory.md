@@ -106,18 +106,18 @@ No case gives a false or malformed event. At 200 nA the first spikes come while 
 
 ### Channel benches
 
-From the full `signoff run signoff/lif.toml` on the extracted channel:
+From the CI run of `signoff run signoff/lif.toml` on the extracted channel (commit b386177):
 
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | spike | swing_pct | 100.2 | 100.6 | 100.1 |
 | spike | first regular spike (us) | 77.7 | 89.8 | 65.6 |
-| rate | f_khz at 20 nA | 36.12 | 28.29 | 47.25 |
+| rate | f_khz at 20 nA | 36.10 | 28.28 | 47.22 |
 | spike, rate, nofire | malformed | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 | nofire, 70 C | spikes | 0 | 0 | 0 |
 | powerup | malformed, false events | 0, 0 | 0, 0 | 0, 0 |
-| powerup | narrowest, widest (us) | 0.182, 0.258 | 0.165, 0.212 | 0.182, 0.324 |
-| power | idd_ua | 0.866 | not run | not run |
+| powerup | narrowest, widest (us) | 0.197, 0.277 | 0.183, 0.235 | 0.194, 0.334 |
+| power | idd_ua | 0.856 | not run | not run |
 
 ### Time step
 
