@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: ci check signoff pending gmid demo cases area layout layout_png crossings clean
+.PHONY: ci check signoff pending gmid demo cases area layout layout_png crossings datasheet_runs rate_supply_png tempco clean
 
 ci: check layout signoff pending
 
@@ -34,8 +34,10 @@ layout:
 	@test -f build/layout/lif_channel.gds || { echo "layout: build/layout/lif_channel.gds was not written" >&2; exit 1; }
 
 # The plot is committed as doc/plots/layout.png, made by this target from the GDS of the layout.
+# KLayout writes full colour, so the plot is rewritten with a palette to keep it small.
 layout_png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/lif_channel.gds doc/plots/layout.png
+	$(PYTHON) -m lif.plots shrink doc/plots/layout.png
 
 # The crossings of the ranges, run once outside CI: the shortest bench of each block at corners
 # that signoff/lif.toml does not hold. The configuration is written to build/, because adding its
@@ -55,6 +57,30 @@ crossings: layout
 		cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/run.log build/crossings.$$bench.$$corner.log; \
 		cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/post.log build/crossings.$$bench.$$corner.post 2>/dev/null || true; \
 	done; done
+
+# The datasheet benches, run once a corner outside CI. The logs that doc/datasheet.md quotes are
+# kept in build/datasheet/, because each signoff sim of a bench empties its run folder.
+DATASHEET_CORNERS := tt ss_cold ff_hot
+DATASHEET_BENCHES := pins supply spiking leak noise
+
+datasheet_runs: layout
+	@mkdir -p build/datasheet
+	@for bench in $(DATASHEET_BENCHES); do for corner in $(DATASHEET_CORNERS); do \
+		folder=build/signoff/lif.sim.$$bench/spec/$$bench/$$corner; \
+		signoff sim signoff/lif.toml $$bench --corner $$corner --samples 0 || exit 1; \
+		cp $$folder/run.log build/datasheet/$$bench.$$corner.log || exit 1; \
+		if [ -f $$folder/post.log ]; then cp $$folder/post.log build/datasheet/$$bench.$$corner.post; fi; \
+	done; done
+
+# The plot is committed as doc/plots/rate_supply.png, made by this target from the supply logs
+# of datasheet_runs.
+rate_supply_png:
+	$(PYTHON) -m lif.plots supply build/datasheet doc/plots/rate_supply.png
+
+# The lost temperature coefficient of R_th, from the kit's card, applied to the rates of the
+# spiking logs of datasheet_runs.
+tempco:
+	$(PYTHON) -m lif.tempco --rates build/datasheet
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
