@@ -159,3 +159,18 @@ Both runs are `signoff run` of signoff/lif.toml on the same cells, once with the
 - linearity grew from 0.86, 0.69 and 1.10% to 1.63, 1.34 and 2.06%. The drawn refractory's t_ref is 0.07 us longer than on the schematic, which is about 1.4% of the period at 100 nA and bends the top of the transfer by that much.
 - supply_current grew by 4.1% at tt (0.832 to 0.866 uA), the wiring of the switching nets charged at each spike.
 - ripple_10mhz, ripple_1mhz and supply_step are all below 0.25% in both runs. Their moves, up to 0.15 points either way, were not traced.
+
+## Firing delay on the extracted channel
+
+The spiking bench reads t_dead at 100 nA as 0.615 us on the extracted channel at tt, against 0.260 us for the same bench on the schematic, and 0.59 to 0.62 us at the three corners against the 0.3 us of the architecture. The time from the crossing to FIRE grows from 0.126 to 0.371 us, and MEM overshoots V_TH by 23.9 mV instead of 9.2 mV. The longer t_ref of the drawn refractory adds only 0.08 us of the difference. The net that slows the comparator was not found, and the cells were not changed in this work. The doubled dead time is the likely cause of the linearity_stretch miss at ff_hot.
+
+## No operating point for the whole channel
+
+A .dc sweep of IIN on the extracted channel failed gmin and source stepping at every point, and ngspice fell back to a transient operating point each time, which is slow and leaves the state of the spike loop undefined. The pins bench reads the pin voltages from transients instead, with the input pin started at 0.75 V by .ic so that it settles within 1.5 ms at 0.5 nA. The leak and noise benches hold MEM with a source on the block schematics, where the operating point converges.
+
+## Noise analysis of the blocks
+
+- .noise stopped with a convergence failure while the input source had no AC value, and ran once it had one.
+- With op plots before it, the first spectrum was not in a plot named noise1. Each noise run leaves its spectrum in the plot before the current one, so the bench reads it after `setplot previous`.
+- The AC value of the input source then drove the AC run that reads C_m, which came out as 3.5e6 pF until that value was set to zero for it.
+- The body of res_xhigh_po is silent in .noise. A 300 kOhm segment read 1.93 nV/rtHz at tt, which is the thermal noise of its two heads, against 70.5 nV/rtHz for an ideal 300 kOhm resistor. The jitter estimate adds kT/C_TH for R_th by hand.

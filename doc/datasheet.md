@@ -1,0 +1,256 @@
+# LIF neuron channel datasheet
+
+The channel is a leaky integrate-and-fire neuron for an event-driven wearable biosignal chip, hard IP on SKY130 with 1.8 V devices. It integrates a 0.5 to 200 nA input current on a 1.6 pF MIM membrane (MEM), compares MEM with a threshold near 0.30 V that is referenced to VSS, and fires a rail-to-rail SPIKE pulse that resets MEM to VSS for a fixed refractory time. A leak of 1 to 7 nA, set by three static pins, keeps the channel silent while the input is below it. Every internal current is a mirror of the 100 nA drawn from IBIAS, so the rate follows the input current and hardly moves with the supply that the channel shares with the digital core.
+
+To first order the rate is f = 1 / (C_m V_TH / (I_IN - I_LEAK) + t_dead), where V_TH = I_TH R_th and t_dead runs from the crossing of MEM through V_TH to the release of MEM after the pulse.
+
+Each figure below names the bench and corner that made it and says whether it comes from the extracted layout, the schematic, the Verilog-A model or a hand calculation. Where it comes from is described under Runs at the end.
+
+## Block diagram
+
+```
+            +------------ lif_bias (PMOS mirror, strong inversion, cascoded) <-- IBIAS
+            | ITH, ITAIL, ICMP        | IREF                 | ILK         | VBC
+            v                         v                      v             v
+      lif_comparator --FIRE--> lif_refractory --> SPIKE   lif_membrane  lif_synapse <-- IIN
+      R_th sets VTH             starved one-shot          C_m, leak     NMOS diode, cascoded
+      PMOS pair: MEM vs VTH     reset NMOS on MEM         <-- LK0..LK2  PMOS mirror
+            ^                         |                      |             |
+            +---------------- MEM <---+-- reset -------------+-------------+ charge
+```
+
+## Pins
+
+The subcircuit is `lif_channel IIN IBIAS LK0 LK1 LK2 SPIKE VDD VSS`, in this order.
+
+| Pin | Direction | Function |
+|---|---|---|
+| IIN | in | input current, 0.5 to 200 nA into the pin, which is the drain and gate of an NMOS diode |
+| IBIAS | in | 100 nA drawn out of the pin by the chip's bias sink, which is the drain and gate of a PMOS diode |
+| LK0, LK1, LK2 | in | static CMOS levels that set the leak to (LK0 + 2 LK1 + 4 LK2) x 1 nA |
+| SPIKE | out | active-high rail-to-rail pulse, one per firing, width t_ref |
+| VDD | supply | 1.62 to 1.98 V, shared with the digital core |
+| VSS | supply | ground, the reference of the threshold, the membrane and the leak |
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit | Note |
+|---|---|---|---|---|---|
+| VDD | 1.62 | 1.80 | 1.98 | V | |
+| Temperature | 0 | 27 | 70 | C | |
+| IIN | 0.5 | | 200 | nA | spikes only above the leak |
+| IBIAS | | 100 | | nA | drawn out of the pin, see Bias and input pins |
+| Leak code | 1 | 1 | 7 | | code 0 (no leak) is outside the specification |
+| SPIKE load | | | | | tested with one sky130_fd_sc_hd__inv_1 and 20 fF |
+| Supply ramp | 1 us | | 1 ms | | IBIAS and IIN must turn on with the supply and stay inside VSS to VDD |
+
+The benches run at three corners. tt is typical process at 27 C and 1.8 V. ss_cold is slow process at 0 C and 1.62 V with the resistors and capacitors high. ff_hot is fast process at 70 C and 1.98 V with the resistors and capacitors low. The leak code is 1 unless a row says otherwise.
+
+## Electrical characteristics
+
+Min and max are the extremes over the three corners and typ is tt. A row with one value was run at tt only. Limits are the specification's unless marked as a project row or a design value. In the Source column, extracted means Magic's extraction of the drawn channel (capacitance only), schematic means the schematics of the blocks, and hand means a calculation from the kit's cards or from the figures named.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Bench |
+|---|---|---|---|---|---|---|---|---|
+| Rate | 20 nA | 28.28 | 36.10 | 47.22 | kHz | 25 to 60 | extracted | rate |
+| Rate, corrected for the tempco of R_th | 20 nA | 26.52 | 36.27 | 52.25 | kHz | 25 to 60 | hand | rate, `make tempco` |
+| Rate deviation from the best-fit line | 2 to 100 nA, share of the rate at 100 nA | 1.38 | 1.67 | 2.10 | % | at most 5 (stretch 2) | extracted | transfer |
+| Rate shift under supply ripple | 20 nA, 100 mV square wave at 10 MHz through 1 Ohm | 0.044 | 0.069 | 0.078 | % | at most 3 | extracted | ripple |
+| Rate shift under supply ripple | as above at 1 MHz | 0.005 | 0.005 | 0.037 | % | at most 3 (stretch) | extracted | ripple_1mhz |
+| Rate shift for a supply step | 20 nA, VDD 1.62 to 1.98 V | 0.045 | 0.077 | 0.201 | % | at most 5 | extracted | vstep |
+| Rate spread over the supply range | 20 nA, five levels from 1.62 to 1.98 V | 0.045 | 0.077 | 0.202 | % | | extracted | supply |
+| Rate sigma over mean, mismatch | 20 nA, 30 fixed-seed samples at tt | | 2.89 | | % | at most 5 | extracted | rate |
+| Rate jitter, one period | 20 nA, noise from 1 Hz | 27.0 | 31.2 | 35.8 | ns rms | | estimate, schematic | noise |
+| Spikes at 0.5 nA | 70 C, 5 ms | 0 | 0 | 0 | | 0 | extracted | nofire |
+| Highest MEM at 0.5 nA | 70 C, after 1 ms | 18.9 | 19.0 | 19.2 | mV | | extracted | nofire |
+| Supply current | 20 nA, bias branch included | 0.819 | 0.856 | 1.113 | uA | at most 1.2 at tt | extracted | power (tt), spiking |
+| Supply current | 100 nA | 1.067 | 1.210 | 1.855 | uA | | extracted | spiking |
+| Energy per spike, whole channel | 20 nA | 42.7 | 42.7 | 46.9 | pJ | | extracted | spiking |
+| Energy of one more spike | slope of power against rate, 20 to 100 nA | 3.73 | 4.71 | 8.56 | pJ | | extracted | spiking |
+| Threshold V_TH | idle | 253.5 | 297.4 | 340.9 | mV | | extracted | pins |
+| Spike swing | 20 nA, smallest over the run | 100.1 | 100.2 | 100.6 | % of VDD | at least 90 | extracted | spike |
+| Spike width t_ref | 20 nA | 0.184 | 0.198 | 0.198 | us | 0.15 to 0.25, design value | extracted | spiking |
+| Widest spike after power-up | 200 nA, 1 us supply ramp | 0.235 | 0.277 | 0.334 | us | at most 0.25, project row, pending | extracted | powerup |
+| Narrowest spike after power-up | 200 nA, 1 us supply ramp | 0.183 | 0.197 | 0.197 | us | at least 0.15, project row | extracted | powerup |
+| Dead time t_dead | 20 nA | 0.468 | 0.468 | 0.569 | us | | extracted | spiking |
+| Dead time t_dead | 100 nA | 0.588 | 0.615 | 0.615 | us | 0.3, design value, missed | extracted | spiking |
+| First of five regular spikes | 20 nA, 10 us supply ramp | 65.6 | 77.7 | 89.8 | us | at most 200 | extracted | spike |
+| IIN pin voltage | 0.5 nA | 0.291 | 0.366 | 0.420 | V | | extracted | pins |
+| IIN pin voltage | 200 nA | 0.602 | 0.647 | 0.684 | V | | extracted | pins |
+| IBIAS pin voltage | 100 nA | 0.452 | 0.663 | 0.903 | V | | extracted | pins |
+| VDD minus IBIAS pin voltage | 100 nA | 1.077 | 1.137 | 1.168 | V | | extracted | pins |
+| Leak, code 1 | MEM at V_TH | 0.977 | 0.983 | 0.992 | nA | | schematic | leak |
+| Leak, code 7 | MEM at V_TH | 6.83 | 6.87 | 6.92 | nA | | schematic | leak |
+| Area | drawn channel, 103.4 x 104.1 um | | 10758 | | um2 | reported | layout | LVS of lif_channel |
+| Model against transistors | rate at 20 nA | | | | % | at most 5 | model | model, not built yet |
+
+The tt figure of the 1 MHz ripple row is also its minimum (0.0052%). The widest spike after power-up misses its project row at tt and ff_hot and stands in the pending list. The dead time at 100 nA is twice the 0.3 us of the design. The architecture ties 0.3 us to about 1.2% of deviation at ff_hot, so the doubled dead time accounts for the 2.10% that misses the stretch row there (see Timing of a firing).
+
+## Transfer
+
+Rate against input on the extracted channel, transfer bench, from the same run as the linearity row.
+
+| IIN (nA) | tt (kHz) | ss_cold (kHz) | ff_hot (kHz) |
+|---|---|---|---|
+| 2 | 2.131 | 1.653 | 2.830 |
+| 5 | 7.947 | 6.190 | 10.484 |
+| 10 | 17.47 | 13.64 | 22.96 |
+| 20 | 36.10 | 28.28 | 47.22 |
+| 50 | 89.41 | 70.51 | 115.77 |
+| 100 | 171.22 | 136.27 | 218.76 |
+| Deviation from the best-fit line | 1.67% | 1.38% | 2.10% |
+
+The curve of rate against input over the full 0.5 to 200 nA, with the Verilog-A model beside the transistors, belongs here. It comes from the model bench, which is not built yet.
+
+## Leak codes
+
+Leak current drawn from the membrane, with MEM held at the idle V_TH of the corner and at half of it, from the leak bench (schematic of lif_bias, lif_membrane and lif_comparator, MEM held by a source). The static firing onset is the input at which the synapse, whose gain is within 0.8% of 1 over the range, just matches the leak at V_TH, so it is about the first column. The onset of each code from the Verilog-A model goes in the last column once the model is built.
+
+| Code | tt at V_TH (nA) | ss_cold at V_TH (nA) | ff_hot at V_TH (nA) | tt at V_TH / 2 (nA) | Onset, model (nA) |
+|---|---|---|---|---|---|
+| 0 | 0.0011 | 0.0010 | 0.0049 | 0.0006 | |
+| 1 | 0.983 | 0.977 | 0.992 | 0.967 | |
+| 2 | 1.965 | 1.953 | 1.980 | 1.933 | |
+| 3 | 2.947 | 2.929 | 2.966 | 2.899 | |
+| 4 | 3.928 | 3.904 | 3.955 | 3.865 | |
+| 5 | 4.910 | 4.880 | 4.942 | 4.831 | |
+| 6 | 5.892 | 5.855 | 5.930 | 5.797 | |
+| 7 | 6.874 | 6.831 | 6.917 | 6.763 | |
+
+V_TH in this bench reads 297.2, 340.6 and 253.4 mV. Each leg is a mirror of a 25-unit diode fed by ILK (25 nA), and the leg current rises by about 1.7% between V_TH / 2 and V_TH through the drain-induced barrier lowering of the units. Code 0 leaves only the leakage of the three open leg switches.
+
+## Timing of a firing
+
+From the spiking bench on the extracted channel. The crossing is where the ramp of MEM, fitted between 0.1 and 0.2 V, reaches V_TH, because at slow slopes the comparator fires a few mV before MEM gets there. The release is the ramp after the reset, extrapolated back to the level at which MEM was held. Each figure is one firing after the bias and VTH have settled (after 300 us at 20 nA and 100 us at 100 nA).
+
+| Figure | Input | tt | ss_cold | ff_hot | tt, schematic |
+|---|---|---|---|---|---|
+| Crossing to FIRE at half VDD (us) | 20 nA | 0.254 | 0.221 | 0.302 | -0.098 |
+| Crossing to SPIKE at half VDD (us) | 20 nA | 0.280 | 0.275 | 0.317 | -0.091 |
+| SPIKE width t_ref (us) | 20 nA | 0.198 | 0.184 | 0.195 | 0.120 |
+| t_dead, crossing to release (us) | 20 nA | 0.468 | 0.520 | 0.569 | 0.019 |
+| MEM above V_TH at its peak (mV) | 20 nA | 4.4 | 3.4 | 6.2 | 0.0 |
+| Crossing to FIRE at half VDD (us) | 100 nA | 0.371 | 0.376 | 0.378 | 0.126 |
+| Crossing to SPIKE at half VDD (us) | 100 nA | 0.397 | 0.430 | 0.393 | 0.133 |
+| SPIKE width t_ref (us) | 100 nA | 0.198 | 0.184 | 0.195 | 0.120 |
+| t_dead, crossing to release (us) | 100 nA | 0.615 | 0.614 | 0.588 | 0.260 |
+| MEM above V_TH at its peak (mV) | 100 nA | 23.9 | 22.5 | 27.4 | 9.2 |
+
+The last column is the same bench run on the schematic of the channel at tt (`signoff sim` with `--schematic`, not part of `make datasheet_runs`). On the schematic the comparator fires about 1 mV below V_TH at 20 nA, so FIRE comes before the extrapolated crossing and t_dead is nearly zero. On the extracted channel the comparator takes 0.25 us longer to fire at 100 nA, and t_ref is 0.08 us longer. Both add to the dead time, which is 0.36 us longer than on the schematic. That explains most of the extracted channel's larger deviation from the best-fit line. The extra firing delay has not been traced to a net yet (see the design notes).
+
+## Supply
+
+![Rate against supply, 20 nA, extracted channel](plots/rate_supply.png)
+
+The plot comes from `make rate_supply_png`, which reads the logs of the supply bench at tt, ss_cold and ff_hot (extracted channel). Each corner keeps its process and temperature while VDD takes five levels from 1.62 to 1.98 V, and each level is a run of the rate bench at that supply.
+
+| VDD (V) | Rate tt (kHz) | Rate ss_cold (kHz) | Rate ff_hot (kHz) | IDD tt (uA) | IDD ss_cold (uA) | IDD ff_hot (uA) |
+|---|---|---|---|---|---|---|
+| 1.62 | 36.111 | 28.280 | 47.311 | 0.831 | 0.819 | 0.935 |
+| 1.71 | 36.104 | 28.286 | 47.284 | 0.842 | 0.824 | 0.969 |
+| 1.80 | 36.097 | 28.290 | 47.259 | 0.856 | 0.831 | 1.009 |
+| 1.89 | 36.090 | 28.291 | 47.236 | 0.873 | 0.841 | 1.057 |
+| 1.98 | 36.083 | 28.293 | 47.216 | 0.895 | 0.853 | 1.113 |
+| Spread | 0.077% | 0.045% | 0.202% | | | |
+
+The rate moves by -0.22, +0.12 and -0.56% per volt at tt, ss_cold and ff_hot. The ends of each corner's sweep agree with the vstep bench, which steps the supply in one run. The supply current is the mean over whole periods at 20 nA, bias branch and input mirror included.
+
+### Supply current and energy per spike
+
+The spiking bench runs 20 nA and 100 nA at the corner's own supply (extracted channel). The 20 nA run has the stimulus of the power bench, and at tt it reproduces the supply_current row (0.856 uA).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Supply current at 20 nA (uA) | 0.856 | 0.819 | 1.113 |
+| Supply current at 100 nA (uA) | 1.210 | 1.067 | 1.855 |
+| Energy per spike at 20 nA, VDD IDD / f (pJ) | 42.7 | 46.9 | 46.7 |
+| Energy per spike at 100 nA (pJ) | 12.7 | 12.7 | 16.8 |
+| Energy of one more spike, 20 to 100 nA (pJ) | 4.71 | 3.73 | 8.56 |
+
+Most of the supply current is static. The bias, the threshold, the comparator tail and the refractory's steered discharge current flow whatever the rate (the intercept of power against rate is about 0.76 uA at tt), so the energy per spike falls as the rate rises. The energy of one more spike is the slope of supply power against rate between the two inputs. About 1.9 pJ of it is the charge that the synapse draws twice from VDD to lift C_m to V_TH (2 C_m V_TH VDD by hand at tt), and the rest is the switching of the comparator, the refractory and the SPIKE load. At ff_hot the figure is nearly twice as large, which was not traced.
+
+## Bias and input pins
+
+From the pins bench on the extracted channel. The input pin settles slowly at small currents (its time constant is about 0.15 ms at 0.5 nA), so the bench starts it above its final value and reads it after 1.5 ms, when it moves by less than 2 uV in 0.5 ms.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| IIN pin at 0.5 nA (V) | 0.366 | 0.420 | 0.291 |
+| IIN pin at 2 nA (V) | 0.423 | 0.472 | 0.356 |
+| IIN pin at 20 nA (V) | 0.523 | 0.565 | 0.468 |
+| IIN pin at 200 nA (V) | 0.647 | 0.684 | 0.602 |
+| IBIAS pin at 90, 100 and 110 nA (V) | 0.677, 0.663, 0.649 | 0.466, 0.452, 0.438 | 0.917, 0.903, 0.889 |
+| V_TH at 90, 100 and 110 nA of bias (mV) | 267.5, 297.4, 327.2 | 306.3, 340.9, 374.9 | 228.1, 253.5, 278.9 |
+
+The front end must therefore deliver its current into a pin that sits between 0.29 and 0.69 V above VSS. The current that the pins bench reads into the pin is 0.6 to 0.8% below nominal at 0.5 nA, 0.2% at 2 nA and 0.03% from 20 nA up. The loss is the 100 GOhm of the bench's own source.
+
+The bias sink must draw 100 nA from a pin that sits 1.08 to 1.17 V below VDD, which leaves it as little as 0.44 V above VSS at ss_cold with 110 nA. V_TH follows the bias current one to one (a 10% change moves it by 10.0 to 10.1% at every corner), and the rate moves inversely with it, so the accuracy of the sink is the accuracy of the rate. The leak mirrors the same pin, so the leak codes scale with it too.
+
+## Temperature
+
+ngspice drops the temperature coefficient of the body of res_xhigh_po, of which R_th is made. The one-resistor bench (res_tempco) shows a segment moving by only +2.6 ppm at 0 C and -33 ppm at 70 C against 27 C, which is the heads alone, so every simulated V_TH is the card's value at 25 C. The card gives the body tc1 = -1.47e-3 - 5e-7 R_sheet per K, tc2 = 2.7e-6 per K2 and tnom = 25 C. In silicon R_th, and with it V_TH and the integration time, scales by 1 + tc1 (T - 25) + tc2 (T - 25)^2, while the dead time does not. `make tempco` reads these coefficients and the corner sheet resistances from the kit's card and applies them to the spiking bench's rate at 20 nA and its t_dead.
+
+| Case | R_sheet (Ohm/sq) | tc1 (1/K) | R silicon / R simulated | Rate factor | Simulated rate at 20 nA (kHz) | Corrected rate (kHz) |
+|---|---|---|---|---|---|---|
+| 0 C, nominal sheet | 2000 | -2.47e-3 | 1.0634 | 0.940 | | |
+| 70 C, nominal sheet | 2000 | -2.47e-3 | 0.8943 | 1.118 | | |
+| tt, 27 C | 2000 | -2.47e-3 | 0.9951 | 1.005 | 36.10 | 36.27 |
+| ss_cold, 0 C | 2300 | -2.62e-3 | 1.0672 | 0.937 | 28.28 | 26.52 |
+| ff_hot, 70 C | 1700 | -2.32e-3 | 0.9011 | 1.110 | 47.22 | 52.25 |
+
+The rate factor is the inverse of the resistance ratio. The corrected rate also keeps the dead time at 20 nA out of the scaling, which lowers the correction by 0.3% of the rate at ff_hot. In silicon the rate therefore stays inside 25 to 60 kHz at both ends, with 26.5 kHz at ss_cold and 52.2 kHz at ff_hot. The rate rises by about 0.25% per K near room temperature.
+
+Two more effects follow by hand and were not simulated. At 70 C the silicon V_TH is about 228 mV at ff_hot instead of 254 mV, which still leaves 209 mV above the 19 mV that MEM reaches at 0.5 nA. At ff_hot the shorter integration time gives the dead time about 11% more weight, so the deviation from the best-fit line would read about 2.3% instead of 2.10%, against the 5% limit.
+
+## Noise and jitter
+
+ngspice has no periodic noise analysis, and its devices are silent in transient. The jitter below is therefore an estimate from .noise at the decision point, on the schematic. The noise bench holds MEM at V_TH with a source, takes the spectrum of the net current into MEM (synapse output and leak legs) and the spectrum of VTH, from 1 Hz to 100 MHz. The post script integrates the current noise over one integration time T = C_m V_TH / I with the window (sin(pi f T) / (pi f))^2, which gives the charge noise at the crossing. It adds the VTH noise and divides the sum by the slope of MEM.
+
+| Figure at 20 nA | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Integration time T (us) | 25.4 | 32.8 | 19.0 |
+| Charge noise on C_m over T (fC rms) | 0.572 | 0.660 | 0.492 |
+| VTH noise from ITH, simulated (uV rms) | 73.4 | 70.1 | 75.2 |
+| VTH noise of R_th, kT/C_TH by hand (uV rms) | 40.3 | 36.3 | 45.8 |
+| Reset noise on C_m, kT/C_m by hand (uV rms) | 50.5 | 45.4 | 57.6 |
+| Jitter from the charge noise (ns rms) | 30.0 | 34.7 | 25.8 |
+| Jitter from VTH (ns rms) | 7.1 | 7.6 | 6.6 |
+| Jitter from the reset (ns rms) | 4.3 | 4.4 | 4.3 |
+| Period jitter (ns rms) | 31.2 | 35.8 | 27.0 |
+| Period jitter, share of T | 0.12% | 0.11% | 0.14% |
+| Jitter between consecutive periods (ns rms) | 41.7 | 47.3 | 36.3 |
+
+The estimate includes:
+- the thermal and flicker noise of the synapse (NMOS diode, copy, PMOS mirror and cascodes) and of the leak legs, integrated on C_m over one period,
+- the noise of ITH and of the heads of R_th on VTH, filtered by C_TH as simulated,
+- the thermal noise of the body of R_th, as kT/C_TH by hand, because the body is silent in .noise (a 300 kOhm segment reads 1.93 nV/rtHz, the heads alone, against 70.5 nV/rtHz for an ideal 300 kOhm resistor),
+- and the kT/C_m that the reset switch leaves on MEM, by hand.
+
+It leaves out the input-referred noise of the comparator, the noise of the refractory timer (which moves t_ref), supply and ground noise, and the noise of the front end's own current, which is the chip's and not the channel's. Flicker noise below 1 Hz is not counted, so the period jitter depends on the observation time. The difference of two consecutive periods is not sensitive to it. C_m and C_TH are read from the schematic (1.62 pF and 2.55 pF at tt), without the extracted wiring, which adds about 7% to MEM.
+
+## Power-up
+
+![MEM and SPIKE at power-up, tt, extracted layout](plots/mem_spike_tt.png)
+
+`make demo` runs the spike bench at tt on the extracted channel and plots MEM and SPIKE for the first 200 us after a 10 us supply ramp with 20 nA of input. The ramp was rerun for this datasheet and the plot regenerated. It reads the same first regular spike (77.7 us) as the startup row at tt. SPIKE peaks at 0.11 V during the ramp (at 2.7 us), under the 20% of VDD at which the extractor counts an event. MEM stays below 40 mV for the first 50 us and passes 0.1 V on its first full ramp at 59 us.
+
+The power-up bench of the project rows also ramps the supply in 1 us and 1 ms, with and without the bias sink and at 0.5 nA and 200 nA. It gives no false or malformed event at any corner. The first spikes after a 1 us ramp at 200 nA come while IBIAS is still settling and are up to 0.334 us wide (ff_hot), which is the pending row in the table above.
+
+## Layout and area
+
+![Layout of the channel](plots/layout.png)
+
+The drawn channel is 103.4 x 104.1 um, 10758 um2 by the LVS run of the channel's own configuration, which also passes DRC, LVS and its rate row on the extracted netlist. The plot comes from `make layout_png`. C_m (four 14 um squares) and C_TH (two 25 um squares) are drawn on metal3 and metal4 over the device rows.
+
+## Runs
+
+Figures marked with the specification's benches (rate, transfer, ripple, ripple_1mhz, vstep, nofire, power, spike, powerup) come from the CI run of `make ci` on commit b386177, the base of this branch, with the same cells and layout. Its `signoff run signoff/lif.toml` ended SIGNOFF OPEN on the pending rows, and `signoff run signoff/lif_channel.toml` ended SIGNOFF PASS with the area above. signoff's table labels these rows as met on the schematic, but the deck of each run includes Magic's extraction of lif_channel (read in the run folders' cell netlists), so they are given here as extracted.
+
+The datasheet benches (pins, supply, spiking, leak and noise under benches/datasheet/) were run by `make datasheet_runs`, one `signoff sim` a bench and corner at tt, ss_cold and ff_hot, with no mismatch. pins, supply and spiking simulate the extracted channel with the fixture of the channel benches. leak and noise simulate the schematics of their blocks, because MEM must be held by a source and the whole channel has no DC operating point (see the design notes). The rate at 20 nA of the spiking bench and the supply bench at the corner's own supply equal the rate row to the last digit printed, which cross-checks the two sets of runs. The temperature correction is the output of `make tempco`.
+
+Not run for this datasheet:
+- a mismatch run of t_ref, V_TH or the leak codes (the only mismatch figure is the rate row at tt),
+- the datasheet benches at the crossings of the ranges (see Crossings of the ranges for the block benches there),
+- a simulation of the temperature coefficient of R_th, which ngspice cannot give,
+- any periodic or transient noise analysis, and the comparator's own noise,
+- and the Verilog-A model, its transfer curve and the firing onsets of the leak codes.
