@@ -4,7 +4,7 @@ The channel is a leaky integrate-and-fire neuron for an event-driven wearable bi
 
 To first order the rate is f = 1 / (C_m V_TH / (I_IN - I_LEAK) + t_dead), where V_TH = I_TH R_th and t_dead runs from the crossing of MEM through V_TH to the release of MEM after the pulse.
 
-Each figure below names the bench and corner that made it and says whether it comes from the extracted layout, the schematic, the Verilog-A model or a hand calculation. Where it comes from is described under Runs at the end.
+Each figure below names the bench that made it, gives its corners, and says whether it comes from the extracted layout, the schematic, the Verilog-A model or a hand calculation. The runs are described under Runs at the end.
 
 ## Block diagram
 
@@ -53,7 +53,7 @@ Min and max are the extremes over the three corners and typ is tt. A row with on
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
 | Rate | 20 nA | 28.28 | 36.10 | 47.22 | kHz | 25 to 60 | extracted | rate |
-| Rate, corrected for the tempco of R_th | 20 nA | 26.52 | 36.27 | 52.25 | kHz | 25 to 60 | hand | rate, `make tempco` |
+| Rate, corrected for the tempco of R_th | 20 nA | 26.52 | 36.27 | 52.25 | kHz | 25 to 60 | hand | spiking, `make tempco` |
 | Rate deviation from the best-fit line | 2 to 100 nA, share of the rate at 100 nA | 1.38 | 1.67 | 2.10 | % | at most 5 (stretch 2) | extracted | transfer |
 | Rate shift under supply ripple | 20 nA, 100 mV square wave at 10 MHz through 1 Ohm | 0.044 | 0.069 | 0.078 | % | at most 3 | extracted | ripple |
 | Rate shift under supply ripple | as above at 1 MHz | 0.005 | 0.005 | 0.037 | % | at most 3 (stretch) | extracted | ripple_1mhz |
@@ -84,7 +84,30 @@ Min and max are the extremes over the three corners and typ is tt. A row with on
 | Area | drawn channel, 103.4 x 104.1 um | | 10758 | | um2 | reported | layout | LVS of lif_channel |
 | Model against transistors | rate at 20 nA | | | | % | at most 5 | model | model, not built yet |
 
-The tt figure of the 1 MHz ripple row is also its minimum (0.0052%). The widest spike after power-up misses its project row at tt and ff_hot and stands in the pending list. The dead time at 100 nA is twice the 0.3 us of the design. The architecture ties 0.3 us to about 1.2% of deviation at ff_hot, so the doubled dead time accounts for the 2.10% that misses the stretch row there (see Timing of a firing).
+The widest spike after power-up misses its project row at tt and ff_hot and stands in the pending list. The dead time at 100 nA is twice the 0.3 us of the design. The architecture ties 0.3 us to about 1.2% of deviation at ff_hot, so the doubled dead time accounts for the 2.10% that misses the stretch row there (see Timing of a firing).
+
+## Specification rows by corner
+
+From the CI run (see Runs), extracted channel. The leak code is 1.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| function_typical, function: smallest spike swing (% of VDD) | at least 90 | 100.19 | 100.58 | 100.14 | spike |
+| startup: first of five regular spikes (us) | at most 200 | 77.67 | 89.81 | 65.59 | spike |
+| rate_20n (kHz) | 25 to 60 | 36.10 | 28.28 | 47.22 | rate |
+| linearity (%) | at most 5 | 1.671 | 1.376 | 2.103 | transfer |
+| linearity_stretch (%) | at most 2, stretch | met | met | missed, 2.103 | transfer |
+| ripple_10mhz (%) | at most 3 | 0.069 | 0.078 | 0.044 | ripple |
+| ripple_1mhz (%) | at most 3, stretch | 0.0052 | 0.0354 | 0.0367 | ripple_1mhz |
+| supply_step (%) | at most 5 | 0.077 | 0.045 | 0.201 | vstep |
+| mismatch, sigma over mean of 30 samples | at most 0.05 | 0.0289 | | | rate |
+| no_fire, spikes at 0.5 nA and 70 C | 0 | 0 | 0 | 0 | nofire |
+| supply_current (uA) | at most 1.2 | 0.856 | | | power |
+| model_agreement (%) | at most 5 | not built | | | model |
+| powerup_width_min, project row (us) | at least 0.15 | 0.197 | 0.183 | 0.194 | powerup |
+| powerup_width_max, project row (us) | at most 0.25 | 0.277 | 0.235 | 0.334 | powerup |
+
+no_fire runs at 70 C with each corner's process and supply. The project's rows on malformed and false SPIKE events read zero in every run.
 
 ## Transfer
 
@@ -136,7 +159,7 @@ From the spiking bench on the extracted channel. The crossing is where the ramp 
 | t_dead, crossing to release (us) | 100 nA | 0.615 | 0.614 | 0.588 | 0.260 |
 | MEM above V_TH at its peak (mV) | 100 nA | 23.9 | 22.5 | 27.4 | 9.2 |
 
-The last column is the same bench run on the schematic of the channel at tt (`signoff sim` with `--schematic`, not part of `make datasheet_runs`). On the schematic the comparator fires about 1 mV below V_TH at 20 nA, so FIRE comes before the extrapolated crossing and t_dead is nearly zero. On the extracted channel the comparator takes 0.25 us longer to fire at 100 nA, and t_ref is 0.08 us longer. Both add to the dead time, which is 0.36 us longer than on the schematic. That explains most of the extracted channel's larger deviation from the best-fit line. The extra firing delay has not been traced to a net yet (see the design notes).
+The last column is the same bench run on the schematic of the channel at tt (`signoff sim` with `--schematic`, not part of `make datasheet_runs`). On the schematic MEM peaks at V_TH at 20 nA, because the comparator fires just before the crossing, so FIRE comes before the extrapolated crossing and t_dead is nearly zero. On the extracted channel the comparator takes 0.25 us longer to fire at 100 nA, and t_ref is 0.08 us longer. Both add to the dead time, which is 0.36 us longer than on the schematic. That explains most of the extracted channel's larger deviation from the best-fit line. The extra firing delay has not been traced to a net yet (see the design notes).
 
 ## Supply
 
@@ -182,7 +205,7 @@ From the pins bench on the extracted channel. The input pin settles slowly at sm
 | IBIAS pin at 90, 100 and 110 nA (V) | 0.677, 0.663, 0.649 | 0.466, 0.452, 0.438 | 0.917, 0.903, 0.889 |
 | V_TH at 90, 100 and 110 nA of bias (mV) | 267.5, 297.4, 327.2 | 306.3, 340.9, 374.9 | 228.1, 253.5, 278.9 |
 
-The front end must therefore deliver its current into a pin that sits between 0.29 and 0.69 V above VSS. The current that the pins bench reads into the pin is 0.6 to 0.8% below nominal at 0.5 nA, 0.2% at 2 nA and 0.03% from 20 nA up. The loss is the 100 GOhm of the bench's own source.
+The front end must therefore deliver its current into a pin that sits between 0.29 and 0.69 V above VSS. The current that the pins bench reads into the pin is 0.6 to 0.9% below nominal at 0.5 nA, 0.2% at 2 nA and 0.03% from 20 nA up. The loss is the 100 GOhm of the bench's own source.
 
 The bias sink must draw 100 nA from a pin that sits 1.08 to 1.17 V below VDD, which leaves it as little as 0.44 V above VSS at ss_cold with 110 nA. V_TH follows the bias current one to one (a 10% change moves it by 10.0 to 10.1% at every corner), and the rate moves inversely with it, so the accuracy of the sink is the accuracy of the rate. The leak mirrors the same pin, so the leak codes scale with it too.
 
@@ -210,8 +233,8 @@ ngspice has no periodic noise analysis, and its devices are silent in transient.
 |---|---|---|---|
 | Integration time T (us) | 25.4 | 32.8 | 19.0 |
 | Charge noise on C_m over T (fC rms) | 0.572 | 0.660 | 0.492 |
-| VTH noise from ITH, simulated (uV rms) | 73.4 | 70.1 | 75.2 |
-| VTH noise of R_th, kT/C_TH by hand (uV rms) | 40.3 | 36.3 | 45.8 |
+| VTH noise of ITH and the heads of R_th, simulated (uV rms) | 73.4 | 70.1 | 75.2 |
+| VTH noise of the body of R_th, kT/C_TH by hand (uV rms) | 40.3 | 36.3 | 45.8 |
 | Reset noise on C_m, kT/C_m by hand (uV rms) | 50.5 | 45.4 | 57.6 |
 | Jitter from the charge noise (ns rms) | 30.0 | 34.7 | 25.8 |
 | Jitter from VTH (ns rms) | 7.1 | 7.6 | 6.6 |
