@@ -45,7 +45,7 @@ The mismatch row is the sigma over the mean of the rate at 20 nA over 30 fixed-s
 
 The project's own rows read zero malformed events in the spike, rate and nofire benches and in the power-up bench (a 1 us ramp at 200 nA, a 1 ms ramp at 0.5 nA and a 1 us ramp with the bias sink off) at every corner on the extracted channel. The widest spike of the power-up bench (0.334 us at ff_hot and 0.277 us at tt, the first spike after a 1 us ramp at 200 nA, while the bias is still settling) misses its 0.25 us and is pending. Steady spikes are 0.183 to 0.197 us wide.
 
-Extracted, the rate at 20 nA reads 7.4 to 9.5% below the schematic. MEM carries 112 fF of wiring, 7% of C_m, of which 72 fF is Magic's count of the metal4 above each C_m square's own plates, so part of that shift is an artefact of the extraction (see the layout note). The drawn refractory's t_ref is 0.08 us longer than the schematic's, which lengthens the dead time and raises the linearity error. The design notes give each move of more than 2% with its cause.
+Extracted, the rate at 20 nA reads 7.4 to 9.5% below the schematic. MEM carries 112 fF of wiring, 7% of C_m, of which 72 fF is Magic's count of the metal4 above each C_m square's own plates, so part of that shift is an artefact of the extraction (see the layout note). The dead time at 100 nA doubles, from 0.26 us on the schematic to about 0.6 us extracted, because the comparator fires later (0.37 against 0.13 us from the crossing to FIRE at tt) and the drawn refractory's t_ref is 0.08 us longer. That raises the linearity error. The design notes give each move of more than 2% with its cause.
 
 The drawn channel is 103.4 x 104.1 um, 10758 um2 by the LVS run of signoff/lif_channel.toml, which also passes DRC (Magic's full rules and the kit's KLayout deck), LVS and the rate row at 20 nA on the extracted netlist.
 

@@ -156,8 +156,23 @@ Both runs are `signoff run` of signoff/lif.toml on the same cells, once with the
 
 - rate_20n fell by 8.3, 7.4 and 9.5% at tt, ss_cold and ff_hot. MEM carries 112 fF of extracted capacitance, 7% of C_m, and 72 fF of it is Magic's count of the metal4 above each C_m square's own plates (see the layout note), so about two thirds of the shift may be an artefact of the extraction. The longer t_ref adds about 0.3%. The rest, up to 2% at ff_hot, was not traced.
 - startup grew by 7.7% at every corner, as the first spikes follow the larger MEM capacitance.
-- linearity grew from 0.89, 0.72 and 1.13% to 1.67, 1.38 and 2.10%. The drawn refractory's t_ref is 0.08 us longer than on the schematic, which is about 1.5% of the period at 100 nA and bends the top of the transfer by that much.
+- linearity grew from 0.89, 0.72 and 1.13% to 1.67, 1.38 and 2.10%. The dead time at 100 nA grows from 0.26 to 0.6 us (see the next note), of which the drawn refractory's longer t_ref is 0.08 us and the comparator's later firing the rest.
 - supply_current grew by 4.2% at tt (0.821 to 0.856 uA), the wiring of the switching nets charged at each spike.
 - mismatch fell from 0.0346 to 0.0289. Over 30 samples the sigma has a standard error of about 13%, so the two runs differ by about 1.4 standard errors. It was not traced further.
 - powerup_width_min and powerup_width_max follow t_ref, which the schematic's timing node lacks the wiring for (0.12 against 0.20 us at tt).
 - ripple_10mhz, ripple_1mhz and supply_step are all below 0.21% in both runs. Their moves, up to 0.15 points either way, were not traced.
+
+## Firing delay on the extracted channel
+
+The spiking bench reads t_dead at 100 nA as 0.615 us on the extracted channel at tt, against 0.260 us for the same bench on the schematic, and 0.59 to 0.62 us at the three corners against the 0.3 us of the architecture. The time from the crossing to FIRE grows from 0.126 to 0.371 us, and MEM overshoots V_TH by 23.9 mV instead of 9.2 mV. The longer t_ref of the drawn refractory adds only 0.08 us of the difference. The net that slows the comparator was not found, and the cells were not changed in this work. The doubled dead time is the likely cause of the linearity_stretch miss at ff_hot.
+
+## No operating point for the whole channel
+
+A .dc sweep of IIN on the extracted channel failed gmin and source stepping at every point, and ngspice fell back to a transient operating point each time, which is slow and leaves the state of the spike loop undefined. The pins bench reads the pin voltages from transients instead, with the input pin started at 0.75 V by .ic so that it settles within 1.5 ms at 0.5 nA. The leak and noise benches hold MEM with a source on the block schematics, where the operating point converges.
+
+## Noise analysis of the blocks
+
+- .noise stopped with a convergence failure while the input source had no AC value, and ran once it had one.
+- With op plots before it, the first spectrum was not in a plot named noise1. Each noise run leaves its spectrum in the plot before the current one, so the bench reads it after `setplot previous`.
+- The AC value of the input source then drove the AC run that reads C_m, which came out as 3.5e6 pF until that value was set to zero for it.
+- The body of res_xhigh_po is silent in .noise. A 300 kOhm segment read 1.93 nV/rtHz at tt, which is the thermal noise of its two heads, against 70.5 nV/rtHz for an ideal 300 kOhm resistor. The jitter estimate adds kT/C_TH for R_th by hand.
