@@ -21,6 +21,8 @@ A leaky integrate-and-fire neuron channel for an event-driven wearable biosignal
 | SPIKE | out | active-high rail-to-rail pulse, one per firing |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
+The datasheet, doc/datasheet.md, gives the pins, operating conditions and electrical characteristics over the three corners, with the curves and the run behind each figure.
+
 ## Results
 
 The table gives every row of the specification on the extracted channel (Magic's layout, capacitance only), from `signoff run signoff/lif.toml` in the CI run on a fresh clone of the commit that closed the drawn channel (b386177), at tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V) and ff_hot (70 C, 1.98 V). The schematic figures beside them come from the same configuration with the layout key removed, run on the same cells (a scratch copy in build/, not part of CI). Both runs used the cells and layout of this commit. Rows not met stand in signoff/pending.
@@ -62,7 +64,7 @@ make check    # the extractor and area tests (pytest)
 make ci       # the tests, the layout, signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-`make demo` simulates the channel at tt and writes doc/plots/mem_spike_tt.png, `make gmid` regenerates the gm/ID tables in doc/gmid/, and `make area` prints the pre-layout area estimate. `make layout` draws the layout into build/layout/ with Magic (doc/layout.md), and `make layout_png` also renders doc/plots/layout.png. `make crossings` runs the shortest bench of each block at the crossings of the ranges, outside CI (doc/crossings.md). `.ci/run` installs what it needs (make and patch from Debian, the Python packages of requirements.txt) and runs `make ci`. Its last full run on a fresh clone, with an empty HOME, took 25 min 13 s on 8 cores, shared with a schematic run of the rows and two design jobs, and ended SIGNOFF OPEN for signoff/lif.toml and SIGNOFF PASS for signoff/lif_channel.toml.
+`make demo` simulates the channel at tt and writes doc/plots/mem_spike_tt.png, `make gmid` regenerates the gm/ID tables in doc/gmid/, and `make area` prints the pre-layout area estimate. `make layout` draws the layout into build/layout/ with Magic (doc/layout.md), and `make layout_png` also renders doc/plots/layout.png. `make crossings` runs the shortest bench of each block at the crossings of the ranges, outside CI (doc/crossings.md). `make datasheet_runs` runs the datasheet benches at the three corners, and `make rate_supply_png` and `make tempco` make the datasheet's supply curve and temperature correction. `.ci/run` installs what it needs (make and patch from Debian, the Python packages of requirements.txt) and runs `make ci`. Its last full run on a fresh clone, with an empty HOME, took 25 min 13 s on 8 cores, shared with a schematic run of the rows and two design jobs, and ended SIGNOFF OPEN for signoff/lif.toml and SIGNOFF PASS for signoff/lif_channel.toml.
 
 The project needs `signoff`, its sign-off tool, with ngspice and the SKY130 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
