@@ -164,7 +164,9 @@ Both runs are `signoff run` of signoff/lif.toml on the same cells, once with the
 
 ## Firing delay on the extracted channel
 
-The spiking bench reads t_dead at 100 nA as 0.615 us on the extracted channel at tt, against 0.260 us for the same bench on the schematic, and 0.59 to 0.62 us at the three corners against the 0.3 us of the architecture. The time from the crossing to FIRE grows from 0.126 to 0.371 us, and MEM overshoots V_TH by 23.9 mV instead of 9.2 mV. The longer t_ref of the drawn refractory adds only 0.08 us of the difference. The net that slows the comparator was not found, and the cells were not changed in this work. The doubled dead time is the likely cause of the linearity_stretch miss at ff_hot.
+The spiking bench reads t_dead at 100 nA as 0.615 us on the extracted channel at tt, against 0.260 us for the same bench on the schematic, and 0.59 to 0.62 us at the three corners against the 0.3 us of the architecture. The time from the crossing to FIRE grows from 0.126 to 0.371 us, and MEM overshoots V_TH by 23.9 mV instead of 9.2 mV. The longer t_ref of the drawn refractory adds only 0.08 us of the difference. The doubled dead time is the likely cause of the linearity_stretch miss at ff_hot.
+
+A scratch run of the rate deck at 50 nA and tt, with the comparator's inner nets probed on the extracted and on the schematic channel, found the slow net. The gain node integrates the small surplus of the pull-up over the clamp copies, and it rises at about 1.1 mV/ns after the crossing on the extracted channel against 5 mV/ns on the schematic. At the crossing it sits at 0.105 V instead of 0.369 V, and it reaches the trip of the first inverter (0.65 V) 286 ns after the crossing instead of 56 ns. Magic gives the gain node about 18 fF of wiring, 6.5 fF of it to idle, 3.5 fF to VSS and 2.5 fF to FIRE, beside a few fF of devices. The fix is in the comparator's layout: the gain node's bus must be short and kept away from idle. It was not made in this work.
 
 ## No operating point for the whole channel
 
