@@ -159,7 +159,7 @@ From the spiking bench on the extracted channel. The crossing is where the ramp 
 | t_dead, crossing to release (us) | 100 nA | 0.615 | 0.614 | 0.588 | 0.260 |
 | MEM above V_TH at its peak (mV) | 100 nA | 23.9 | 22.5 | 27.4 | 9.2 |
 
-The last column is the same bench run on the schematic of the channel at tt (`signoff sim` with `--schematic`, not part of `make datasheet_runs`). On the schematic MEM peaks at V_TH at 20 nA, because the comparator fires just before the crossing, so FIRE comes before the extrapolated crossing and t_dead is nearly zero. On the extracted channel the comparator takes 0.25 us longer to fire at 100 nA, and t_ref is 0.08 us longer. Both add to the dead time, which is 0.36 us longer than on the schematic. That explains most of the extracted channel's larger deviation from the best-fit line. The extra firing delay has not been traced to a net yet (see the design notes).
+The last column is the same bench run on the schematic of the channel at tt (`signoff sim` with `--schematic`, not part of `make datasheet_runs`). On the schematic MEM peaks at V_TH at 20 nA, because the comparator fires just before the crossing, so FIRE comes before the extrapolated crossing and t_dead is nearly zero. On the extracted channel the comparator takes 0.25 us longer to fire at 100 nA, and t_ref is 0.08 us longer. Both add to the dead time, which is 0.36 us longer than on the schematic. That explains most of the extracted channel's larger deviation from the best-fit line. The extra firing delay comes from the comparator's gain node, which carries about 18 fF of wiring in the layout and integrates the crossing more slowly (see the design notes).
 
 ## Supply
 
