@@ -3,14 +3,16 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: ci check signoff pending gmid demo cases area layout layout_png crossings clean
+.PHONY: ci check signoff pending gmid demo cases area layout layout_png crossings model model_transfer clean
+
+MODEL_OSDI := build/model/lif_channel.osdi
 
 ci: check layout signoff pending
 
-check:
+check: $(MODEL_OSDI)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(MODEL_OSDI)
 	@status=0; for config in $(SIGNED); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
@@ -55,6 +57,14 @@ crossings: layout
 		cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/run.log build/crossings.$$bench.$$corner.log; \
 		cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/post.log build/crossings.$$bench.$$corner.post 2>/dev/null || true; \
 	done; done
+
+# MODEL
+# The compiled model is a build product. [spice] osdi in signoff/lif.toml loads it into every run.
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/lif_channel.va
+	@mkdir -p build/model
+	openvaf model/lif_channel.va -o $@
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
