@@ -66,6 +66,29 @@ $(MODEL_OSDI): model/lif_channel.va
 	@mkdir -p build/model
 	openvaf model/lif_channel.va -o $@
 
+# The model's transfer at leak code 1 and the firing onset of each code, at each corner, with the
+# parameters that the model bench fits there, beside the transfer bench's rates on the extracted
+# channel. The records are committed as doc/model_transfer.csv, doc/model_onsets.csv and
+# doc/plots/model_transfer.png. Each corner runs under its own configuration in build/model/, so
+# that `make -j2 model_transfer` can run two corners at once; every call reruns every bench.
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model_transfer: $(MODEL_CORNERS:%=build/model/fit_%.json) $(MODEL_CORNERS:%=build/model/transfer_%.log)
+	$(PYTHON) -m lif.model records --corners $(MODEL_CORNERS) --build build/model \
+		--transfer-csv doc/model_transfer.csv --onset-csv doc/model_onsets.csv --plot doc/plots/model_transfer.png
+
+build/model/runs_%.toml:
+	@mkdir -p build/model
+	@printf 'include = "signoff/lif.toml"\n' > $@
+
+build/model/fit_%.json: build/model/runs_%.toml $(MODEL_OSDI) layout
+	signoff sim $< model --corner $* --samples 0
+	cp build/signoff/runs_$*.sim.model/spec/model/$*/params.json $@
+
+build/model/transfer_%.log: build/model/runs_%.toml layout
+	signoff sim $< transfer --corner $* --samples 0
+	cp build/signoff/runs_$*.sim.transfer/spec/transfer/$*/post.log $@
+
 cases:
 	$(PYTHON) tests/cases/make_cases.py
 

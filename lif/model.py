@@ -436,6 +436,107 @@ def transfer(params, folder, osdi, currents=TRANSFER_CURRENTS, code=1):
     return rates
 
 
+# RECORDS
+
+POINT = re.compile(r"^f_(?P<current>[0-9.]+)n_khz$")
+
+
+def transistor_points(path):
+    """Rates in Hz by input in nA from the post log of a transfer bench run."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: no transfer bench log")
+    points = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        name, equals, value = (part.strip() for part in line.partition("="))
+        try:
+            value = float(value)
+        except ValueError:
+            raise FitError(f"{path}:{number}: not a figure: {line!r}") from None
+        if not equals or not name:
+            raise FitError(f"{path}:{number}: not a figure: {line!r}")
+        match = POINT.match(name)
+        if match:
+            points[float(match.group("current"))] = value * 1e3
+    if not points:
+        raise FitError(f"{path}: no f_*_khz figure")
+    return points
+
+
+def commit():
+    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    return result.stdout.strip() if result.returncode == 0 else "unknown"
+
+
+def records(corners, build, osdi, transfer_csv, onset_csv, plot_path):
+    build = Path(build)
+    rows, onset_rows, curves = [], [], {}
+    for corner in corners:
+        params = json.loads((build / f"fit_{corner}.json").read_text())
+        folder = build / f"sweep_{corner}"
+        folder.mkdir(parents=True, exist_ok=True)
+        rates = transfer(params, folder, osdi)
+        points = transistor_points(build / f"transfer_{corner}.log")
+        found = onsets(params, folder, osdi)
+        curves[corner] = (rates, points, found, params)
+        rows += [(corner, "model", current, 1, rate * 1e-3) for current, rate in rates.items()]
+        rows += [(corner, "extracted", current, 1, rate * 1e-3) for current, rate in sorted(points.items())]
+        onset_rows += [(corner, code, onset * 1e9, step * 1e9, onset_static(params, code) * 1e9)
+                       for code, (onset, step) in found.items()]
+
+    origin = f"make model_transfer (lif/model.py) on commit {commit()}"
+    Path(transfer_csv).write_text(
+        f"# Written by {origin}. Model rates at leak code 1 with the parameters that the model bench fitted at\n"
+        "# each corner; extracted rates from the transfer bench on the extracted channel at the same corner.\n"
+        "corner,source,iin_na,code,f_khz\n"
+        + "".join(f"{corner},{source},{current:g},{code},{rate:.6g}\n" for corner, source, current, code, rate in rows))
+    Path(onset_csv).write_text(
+        f"# Written by {origin}. Least input that gives a spike within {ONSET_WINDOW * 1e3:g} ms, by\n"
+        f"# {ONSET_STEPS} bisection steps on the model (resolution_na is the last bracket), and the static onset\n"
+        "# leak(VTH + vos) / gain that a run without end would approach.\n"
+        "corner,code,onset_na,resolution_na,static_na\n"
+        + "".join(f"{corner},{code},{onset:.6g},{step:.3g},{static:.6g}\n"
+                  for corner, code, onset, step, static in onset_rows))
+    plot(curves, plot_path, origin)
+
+
+def plot(curves, path, origin):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    colours = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+    figure, (rate_axis, onset_axis) = plt.subplots(1, 2, figsize=(9, 3.8), gridspec_kw={"width_ratios": [3, 2]})
+    for corner, (rates, points, found, _) in curves.items():
+        colour = colours.get(corner, "black")
+        firing = [(current, rate) for current, rate in rates.items() if rate > 0]
+        rate_axis.plot([current for current, _ in firing], [rate * 1e-3 for _, rate in firing], color=colour,
+                       linewidth=1, label=f"{corner}, model")
+        rate_axis.plot(list(points), [rate * 1e-3 for rate in points.values()], "o", color=colour, markersize=4,
+                       fillstyle="none", label=f"{corner}, extracted")
+        codes = list(found)
+        onset_axis.plot(codes, [found[code][0] * 1e9 for code in codes], "s-", color=colour, markersize=3,
+                        linewidth=1, label=corner)
+    rate_axis.set_xscale("log")
+    rate_axis.set_yscale("log")
+    rate_axis.set_xlabel("IIN (nA)")
+    rate_axis.set_ylabel("rate (kHz)")
+    rate_axis.set_title("Transfer, leak code 1", fontsize=9)
+    rate_axis.grid(alpha=0.3, which="both")
+    rate_axis.legend(fontsize=7, ncol=2)
+    onset_axis.set_xlabel("leak code")
+    onset_axis.set_ylabel(f"least IIN firing in {ONSET_WINDOW * 1e3:g} ms (nA)")
+    onset_axis.set_title("Firing onset, model", fontsize=9)
+    onset_axis.grid(alpha=0.3)
+    onset_axis.legend(fontsize=7)
+    figure.suptitle(f"Verilog-A model (lines, model bench fit) and extracted layout (points, transfer bench)\n"
+                    f"{origin}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
 # COMMAND LINE
 
 def _bench(args):
@@ -459,9 +560,20 @@ def main(argv=None):
     command = commands.add_parser("bench", help="fit the model at the signoff corner and compare it at 20 nA")
     command.add_argument("--osdi", default=str(OSDI))
     command.add_argument("--dir", help="run folder (default: SIGNOFF_DIR)")
+    command = commands.add_parser("records", help="the model's transfer and onsets at each corner, with plot")
+    command.add_argument("--corners", nargs="+", required=True)
+    command.add_argument("--build", default=str(ROOT / "build" / "model"),
+                         help="folder with fit_CORNER.json and transfer_CORNER.log")
+    command.add_argument("--osdi", default=str(OSDI))
+    command.add_argument("--transfer-csv", required=True)
+    command.add_argument("--onset-csv", required=True)
+    command.add_argument("--plot", required=True)
     args = parser.parse_args(argv)
     try:
-        _bench(args)
+        if args.command == "bench":
+            _bench(args)
+        else:
+            records(args.corners, args.build, args.osdi, args.transfer_csv, args.onset_csv, args.plot)
     except FitError as error:
         print(f"lif.model: {error}", file=sys.stderr)
         return 1
