@@ -47,7 +47,7 @@ RATE_AFTER = 150e-6
 RATE_STOP = 400e-6
 ONSET_WINDOW = 5e-3
 ONSET_STEPS = 14
-TRANSFER_CURRENTS = [0.5, 0.7, 1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 50, 70, 100, 150, 200]
+TRANSFER_CURRENTS = [0.5, 0.7, 1, 1.2, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 50, 70, 100, 150, 200]
 
 
 class FitError(RuntimeError):
@@ -209,12 +209,13 @@ def firing(trace, supply, window, vth):
     fall = crossing(time, spike, 0.5 * supply, rise, rising=False) if rise else None
     release = None
     if fall:
-        # The release is the ramp after the reset extrapolated back to the level MEM was held at.
+        # The release is the ramp after the reset extrapolated back to the level MEM was held at,
+        # from its passages 10 mV and 20 mV above that level.
         held = float(np.interp(fall, time, mem))
         low = crossing(time, mem, held + 0.01, fall)
         high = crossing(time, mem, held + 0.02, low) if low else None
         if high:
-            release = low - 0.01 * (high - low) / 0.01
+            release = low - (high - low)
     return {"edge": edge, "level": level, "over": level - vth, "slope": float(slope), "cross": cross,
             "rise": rise, "fall": fall, "release": release}
 
@@ -507,17 +508,23 @@ def plot(curves, path, origin):
     import matplotlib.pyplot as plt
 
     colours = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
-    figure, (rate_axis, onset_axis) = plt.subplots(1, 2, figsize=(9, 3.8), gridspec_kw={"width_ratios": [3, 2]})
-    for corner, (rates, points, found, _) in curves.items():
+    figure, (rate_axis, error_axis, onset_axis) = plt.subplots(1, 3, figsize=(11, 3.8),
+                                                               gridspec_kw={"width_ratios": [4, 3, 3]})
+    for corner, (rates, points, found, params) in curves.items():
         colour = colours.get(corner, "black")
         firing = [(current, rate) for current, rate in rates.items() if rate > 0]
         rate_axis.plot([current for current, _ in firing], [rate * 1e-3 for _, rate in firing], color=colour,
                        linewidth=1, label=f"{corner}, model")
         rate_axis.plot(list(points), [rate * 1e-3 for rate in points.values()], "o", color=colour, markersize=4,
                        fillstyle="none", label=f"{corner}, extracted")
+        shared = [current for current in points if current in rates]
+        error_axis.plot(shared, [100 * (rates[current] - points[current]) / points[current] for current in shared],
+                        "o-", color=colour, markersize=3, linewidth=1, label=corner)
         codes = list(found)
-        onset_axis.plot(codes, [found[code][0] * 1e9 for code in codes], "s-", color=colour, markersize=3,
-                        linewidth=1, label=corner)
+        onset_axis.plot(codes, [found[code][0] * 1e9 / code for code in codes], "s-", color=colour, markersize=3,
+                        linewidth=1, label=f"{corner}, {ONSET_WINDOW * 1e3:g} ms")
+        onset_axis.plot(codes, [onset_static(params, code) * 1e9 / code for code in codes], "--", color=colour,
+                        linewidth=0.8, label=f"{corner}, static")
     rate_axis.set_xscale("log")
     rate_axis.set_yscale("log")
     rate_axis.set_xlabel("IIN (nA)")
@@ -525,13 +532,20 @@ def plot(curves, path, origin):
     rate_axis.set_title("Transfer, leak code 1", fontsize=9)
     rate_axis.grid(alpha=0.3, which="both")
     rate_axis.legend(fontsize=7, ncol=2)
+    error_axis.set_xscale("log")
+    error_axis.axhline(0, color="0.5", linewidth=0.8)
+    error_axis.set_xlabel("IIN (nA)")
+    error_axis.set_ylabel("model - extracted (% of extracted)")
+    error_axis.set_title("Model error, leak code 1", fontsize=9)
+    error_axis.grid(alpha=0.3, which="both")
+    error_axis.legend(fontsize=7)
     onset_axis.set_xlabel("leak code")
-    onset_axis.set_ylabel(f"least IIN firing in {ONSET_WINDOW * 1e3:g} ms (nA)")
+    onset_axis.set_ylabel("onset / code (nA)")
     onset_axis.set_title("Firing onset, model", fontsize=9)
     onset_axis.grid(alpha=0.3)
-    onset_axis.legend(fontsize=7)
-    figure.suptitle(f"Verilog-A model (lines, model bench fit) and extracted layout (points, transfer bench)\n"
-                    f"{origin}", fontsize=8)
+    onset_axis.legend(fontsize=6, ncol=2)
+    figure.suptitle("Verilog-A model (lines, parameters from the model bench) against the extracted layout "
+                    f"(points, transfer bench), at each corner\n{origin}", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     plt.close(figure)

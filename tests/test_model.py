@@ -236,3 +236,23 @@ def test_failed_simulation_fails(tmp_path):
 def test_missing_model_fails(tmp_path):
     with pytest.raises(model.FitError, match="compiled model missing"):
         model.run_ngspice(tmp_path, "none", "deck\nR1 a 0 1k\n.end\n", osdi=tmp_path / "none.osdi")
+
+
+# RECORDS
+
+def test_transistor_points_read_the_transfer_log(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("f_2n_khz = 2.13123\nf_100n_khz = 171.217\nmalformed = 0\ndev_pct = 1.67\n")
+    assert model.transistor_points(log) == {2.0: pytest.approx(2131.23), 100.0: pytest.approx(171217.0)}
+
+
+def test_transistor_points_refuse_a_garbled_or_empty_log(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("f_2n_khz = 2.13123\nlif.post: trace cut short\n")
+    with pytest.raises(model.FitError, match="not a figure"):
+        model.transistor_points(log)
+    log.write_text("malformed = 0\n")
+    with pytest.raises(model.FitError, match="no f_"):
+        model.transistor_points(log)
+    with pytest.raises(model.FitError, match="no transfer bench log"):
+        model.transistor_points(tmp_path / "missing.log")
