@@ -159,3 +159,11 @@ Both runs are `signoff run` of signoff/lif.toml on the same cells, once with the
 - linearity grew from 0.86, 0.69 and 1.10% to 1.63, 1.34 and 2.06%. The drawn refractory's t_ref is 0.07 us longer than on the schematic, which is about 1.4% of the period at 100 nA and bends the top of the transfer by that much.
 - supply_current grew by 4.1% at tt (0.832 to 0.866 uA), the wiring of the switching nets charged at each spike.
 - ripple_10mhz, ripple_1mhz and supply_step are all below 0.25% in both runs. Their moves, up to 0.15 points either way, were not traced.
+
+## Model: leak read against the synapse's own current
+
+The first leak run of the model bench read leg 1 as 0.80 nA at MEM = 0.08 V, against 0.95 nA on the schematic (scratch run of benches/model/leak.sp at tt, extracted channel). With IIN open the synapse still sources a current into MEM that falls as its floating diode lines discharge, about 0.24 nA at 27 us and 0.03 nA at 110 us, and the holding source read it as less leak. Each leg is now switched in between two windows of code 0, from 45 us on, and read against their current interpolated in 1/t. Leg 1 then reads 0.941 nA at 0.08 V and 0.975 nA at 0.20 V.
+
+## Model: states below the charge tolerance
+
+The first model scaled its internal states to 1 uA/V, so the charge of a 1 ns state was about 1e-15 C per volt, below ngspice's charge tolerance, and the step control did not follow their edges. In an onset run at tt (code 5, 5 ms, 1 us largest step) the firing state crept up near its fold and the latch flipped inside one accepted step, which gave a 0.3 ns runt of SPIKE at 52% of VDD. The states are now scaled to 1 A/V, and the latch is set by the restored level of the firing state. The model's rate at 20 nA moved by 0.03% at tt, and the onset and transfer runs at the three corners have shown no malformed spike since.
