@@ -74,7 +74,7 @@ The bench also prints what the fit read at 100 nA, from the same runs.
 | SPIKE width at 100 nA (us) | 0.197 | 0.184 | 0.195 |
 | t_dead, crossing to release of MEM, 100 nA (us) | 0.592 | 0.603 | 0.592 |
 
-On the extracted channel the comparator takes about three times as long from the crossing to FIRE as on the schematic (0.117 us at tt to FIRE at 50% in the comparator bench, 3 ns after the 10% point), and t_dead at 100 nA is about 0.6 us at every corner against the 0.3 us of the architecture's budget. This was read from the model bench's runs and was not traced further. By the architecture's estimate (0.3 us of dead time gives 0.9% at tt), it accounts for most of the 1.67% linearity error of the extracted channel at tt.
+On the extracted channel the comparator takes about three times as long from the crossing to FIRE as on the schematic (0.117 us at tt to FIRE at 50% in the comparator bench, 3 ns after the 10% point), and t_dead at 100 nA is about 0.6 us at every corner against the 0.3 us of the architecture's budget. The same bench on the schematic at tt (`signoff sim signoff/lif.toml model --corner tt --samples 0 --schematic`) reads 0.115 us from the crossing to FIRE, 0.114 us of SPIKE width and 0.242 us of t_dead, in line with the comparator and refractory benches, so the difference is in the extracted netlist and not in the method. Its cause was not traced. By the architecture's estimate (0.3 us of dead time gives 0.9% at tt), it accounts for most of the 1.67% linearity error of the extracted channel at tt.
 
 ## Agreement at 20 nA
 
@@ -138,4 +138,5 @@ The onset is the least input that gives a whole spike within 5 ms, the window of
 
 - Run: the model bench at tt, ss_cold and ff_hot, alone and in `make model_transfer`, which also ran the transfer bench at the three corners on the extracted channel, and the model's sweeps. The figures above come from those runs. A scratch run of the rate deck at tt with MEM and FIRE saved gave the breakdown of the error at 20 nA.
 - The model tests (tests/test_model.py) fit synthetic runs made from the model's own equations and check that the parameters come back, run the compiled model at 20 nA and 0.5 nA against the period of its equations, and check that a missing, truncated or garbled run or a failed simulation fails the fit.
-- Not run: the model at the crossings of the ranges, the model against the schematic, and any bench but rate and transfer against the model.
+- Run once on the schematic at tt: the model bench with `--schematic`, which fitted the model to the schematic and met the row there too (39.357 kHz on the transistors, 39.483 kHz on the model, 0.32%, with tcmp 0.178 us, vos -2.98 mV, thold 0.127 us and cm 1.626 pF).
+- Not run: the model at the crossings of the ranges, the schematic fit at ss_cold and ff_hot, and any bench but rate and transfer against the model.
