@@ -21,7 +21,7 @@ While MEM is released the membrane follows
 where A is the synapse gain, I_k and s_k the fitted current and slope of the leg of k units, and U_T the thermal voltage of the simulation. The leak sums the legs whose pin is high, as lif_membrane does, so each code from 1 to 7 is covered by three measured legs.
 
 - The comparator's first stage is a lossy integrator of MEM - VTH, tcmp dy/dt = (V - b vth) - y. A firing state with positive feedback and about 0.1 mV of hysteresis rises when y passes vos. On a ramp of slope S the firing edge therefore comes at V = vth + vos + S tcmp, which is the law that the fit uses.
-- The refractory stage is a latch that FIRE sets while the hold state is armed, and that holds itself. The hold state rises at b / thold while the latch is set and clears the latch when it reaches 1. It returns to 0 within 5 ns once FIRE and SPIKE are both low, so a FIRE that outlasts the pulse gives no second spike.
+- The refractory stage is a latch that FIRE sets while the hold state is armed, and that holds itself. The hold state rises at b / thold while the latch is set and clears the latch when it reaches 1. It returns to 0 with a time constant of 5 ns once FIRE and SPIKE are both low, so a FIRE that outlasts the pulse gives no second spike.
 - The latch also needs the bias, as the transistors' latch needs IREF. Without that the model would fire at power-up while VTH is still near VSS.
 - While the latch is set, MEM is held at VSS through 1 kOhm, and it is released when the latch clears. thold therefore runs from the firing edge to the release of MEM. The model's SPIKE is as wide as thold (0.234 us at tt), which is about 0.04 us wider than the transistors' SPIKE.
 
@@ -45,7 +45,7 @@ Every parameter comes from one of three short runs of the extracted channel, sim
 
 The comparator is fitted at two slopes because its delay falls as the slope rises. A constant dead time taken at 100 nA would put the 20 nA period out by the difference of the two delays. The slope comes from a known current into MEM, not from the synapse, so that the slow point is not a rate measurement.
 
-Fixed values, which no figure that we judge depends on, are the overdrive of the bias diode (0.25 V), the reset switch (1 kOhm), the SPIKE driver (2 kOhm), the time constants of the regenerative states (1 ns) and of the re-arm (5 ns), and the input scale of the firing state (0.1 mV).
+The values that are not fitted are the overdrive of the bias diode (0.25 V), the reset switch (1 kOhm), the SPIKE driver (2 kOhm), the time constants of the regenerative states (1 ns) and of the re-arm (5 ns), and the input scale of the firing state (0.1 mV).
 
 The values below come from `make model_transfer` on commit ed7c3c6 (model bench on the extracted channel at each corner). The model bench run alone at each corner with `signoff sim signoff/lif.toml model --corner CORNER --samples 0` gave the same parameters.
 
