@@ -3,14 +3,16 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: ci check signoff pending gmid demo cases area layout layout_png crossings datasheet_runs rate_supply_png tempco clean
+.PHONY: ci check signoff pending gmid demo cases area layout layout_png crossings datasheet_runs rate_supply_png tempco model model_transfer clean
+
+MODEL_OSDI := build/model/lif_channel.osdi
 
 ci: check layout signoff pending
 
-check:
+check: $(MODEL_OSDI)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(MODEL_OSDI)
 	@status=0; for config in $(SIGNED); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
@@ -81,6 +83,37 @@ rate_supply_png:
 # spiking logs of datasheet_runs.
 tempco:
 	$(PYTHON) -m lif.tempco --rates build/datasheet
+
+# MODEL
+# The compiled model is a build product. [spice] osdi in signoff/lif.toml loads it into every run.
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/lif_channel.va
+	@mkdir -p build/model
+	openvaf model/lif_channel.va -o $@
+
+# The model's transfer at leak code 1 and the firing onset of each code, at each corner, with the
+# parameters that the model bench fits there, beside the transfer bench's rates on the extracted
+# channel. The records are committed as doc/model_transfer.csv, doc/model_onsets.csv and
+# doc/plots/model_transfer.png. Each corner runs under its own configuration in build/model/, so
+# that `make -j2 model_transfer` can run two corners at once; every call reruns every bench.
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model_transfer: $(MODEL_CORNERS:%=build/model/fit_%.json) $(MODEL_CORNERS:%=build/model/transfer_%.log)
+	$(PYTHON) -m lif.model records --corners $(MODEL_CORNERS) --build build/model \
+		--transfer-csv doc/model_transfer.csv --onset-csv doc/model_onsets.csv --plot doc/plots/model_transfer.png
+
+build/model/runs_%.toml:
+	@mkdir -p build/model
+	@printf 'include = "signoff/lif.toml"\n' > $@
+
+build/model/fit_%.json: build/model/runs_%.toml $(MODEL_OSDI) layout
+	signoff sim $< model --corner $* --samples 0
+	cp build/signoff/runs_$*.sim.model/spec/model/$*/params.json $@
+
+build/model/transfer_%.log: build/model/runs_%.toml layout
+	signoff sim $< transfer --corner $* --samples 0
+	cp build/signoff/runs_$*.sim.transfer/spec/transfer/$*/post.log $@
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

@@ -21,7 +21,7 @@ A leaky integrate-and-fire neuron channel for an event-driven wearable biosignal
 | SPIKE | out | active-high rail-to-rail pulse, one per firing |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
-The datasheet, doc/datasheet.md, gives the pins, operating conditions and electrical characteristics over the three corners, with the curves and the run behind each figure.
+The Verilog-A model of the channel, model/lif_channel.va, is described in doc/model.md. The datasheet, doc/datasheet.md, gives the pins, operating conditions and electrical characteristics over the three corners, with the curves and the run behind each figure.
 
 ## Results
 
@@ -41,7 +41,7 @@ The table gives every row of the specification on the extracted channel (Magic's
 | mismatch, sigma/mean at 20 nA, 30 samples | at most 0.05 | 0.0289 | 0.0346 | met |
 | no_fire, spikes at 0.5 nA, 70 C | 0 | 0 / 0 / 0 | 0 / 0 / 0 | met |
 | supply_current, at 20 nA, tt | at most 1.2 uA | 0.856 uA | 0.821 uA | met |
-| model_agreement, model against transistors at 20 nA | at most 5% | | | not built |
+| model_agreement, Verilog-A model against the extracted channel at 20 nA | at most 5% | 0.43% / 0.42% / 0.66% | | met (model bench) |
 
 The mismatch row is the sigma over the mean of the rate at 20 nA over 30 fixed-seed samples at tt. no_fire runs at 70 C at each corner's process and supply.
 
@@ -64,9 +64,9 @@ make check    # the extractor and area tests (pytest)
 make ci       # the tests, the layout, signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-`make demo` simulates the channel at tt and writes doc/plots/mem_spike_tt.png, `make gmid` regenerates the gm/ID tables in doc/gmid/, and `make area` prints the pre-layout area estimate. `make layout` draws the layout into build/layout/ with Magic (doc/layout.md), and `make layout_png` also renders doc/plots/layout.png. `make crossings` runs the shortest bench of each block at the crossings of the ranges, outside CI (doc/crossings.md). `make datasheet_runs` runs the datasheet benches at the three corners, and `make rate_supply_png` and `make tempco` make the datasheet's supply curve and temperature correction. `.ci/run` installs what it needs (make and patch from Debian, the Python packages of requirements.txt) and runs `make ci`. Its last full run on a fresh clone, with an empty HOME, took 25 min 13 s on 8 cores, shared with a schematic run of the rows and two design jobs, and ended SIGNOFF OPEN for signoff/lif.toml and SIGNOFF PASS for signoff/lif_channel.toml.
+`make demo` simulates the channel at tt and writes doc/plots/mem_spike_tt.png, `make gmid` regenerates the gm/ID tables in doc/gmid/, and `make area` prints the pre-layout area estimate. `make layout` draws the layout into build/layout/ with Magic (doc/layout.md), and `make layout_png` also renders doc/plots/layout.png. `make crossings` runs the shortest bench of each block at the crossings of the ranges, outside CI (doc/crossings.md). `make model` compiles the Verilog-A model with OpenVAF (make ci does it first), and `make model_transfer` writes the model's transfer and leak onsets at each corner. `make datasheet_runs` runs the datasheet benches at the three corners, and `make rate_supply_png` and `make tempco` make the datasheet's supply curve and temperature correction. `.ci/run` installs what it needs (make and patch from Debian, the Python packages of requirements.txt) and runs `make ci`. Its last full run on a fresh clone, with an empty HOME, took 25 min 13 s on 8 cores, shared with a schematic run of the rows and two design jobs, and ended SIGNOFF OPEN for signoff/lif.toml and SIGNOFF PASS for signoff/lif_channel.toml.
 
-The project needs `signoff`, its sign-off tool, with ngspice and the SKY130 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
+The project needs `signoff`, its sign-off tool, with ngspice, OpenVAF, Magic and the SKY130 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
 ## Layout of the repository
 
@@ -75,7 +75,8 @@ The project needs `signoff`, its sign-off tool, with ngspice and the SKY130 kit 
 | cells/ | the five blocks and lif_channel, hand-written SPICE |
 | benches/ | channel benches; benches/blocks/ for the block benches, benches/lib/ for the shared fixture |
 | layout/ | the Magic Tcl script that draws the layout, and its plot script |
-| lif/ | the rate and linearity extractor, the gm/ID table generator, the area estimate, the demo plot |
+| model/ | the Verilog-A model and its wrapper |
+| lif/ | the rate and linearity extractor, the model fit and model bench, the datasheet scripts, the gm/ID table generator, the area estimate, the demo plot |
 | signoff/ | lif.limits.toml and lif_channel.limits.toml (locked copies of the limits), lif.toml (the channel's rows), lif_channel.toml (the drawn channel), pending |
 | tests/ | pytest; tests/cases (own inputs), tests/faults (planted-bug patches) |
 | doc/ | block notes, design notes, design review, layout notes, the crossings, gm/ID tables, the Pelgrom note, plots |

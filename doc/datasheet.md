@@ -82,7 +82,7 @@ Min and max are the extremes over the three corners and typ is tt. A row with on
 | Leak, code 1 | MEM at V_TH | 0.977 | 0.983 | 0.992 | nA | | schematic | leak |
 | Leak, code 7 | MEM at V_TH | 6.83 | 6.87 | 6.92 | nA | | schematic | leak |
 | Area | drawn channel, 103.4 x 104.1 um | | 10758 | | um2 | reported | layout | LVS of lif_channel |
-| Model against transistors | rate at 20 nA | | | | % | at most 5 | model | model, not built yet |
+| Model against transistors | rate at 20 nA | 0.42 | 0.43 | 0.66 | % | at most 5 | model and extracted | model |
 
 The widest spike after power-up misses its project row at tt and ff_hot and stands in the pending list. The dead time at 100 nA is twice the 0.3 us of the design. The architecture ties 0.3 us to about 1.2% of deviation at ff_hot, so the doubled dead time accounts for the 2.10% that misses the stretch row there (see Timing of a firing).
 
@@ -103,7 +103,7 @@ From the CI run (see Runs), extracted channel. The leak code is 1.
 | mismatch, sigma over mean of 30 samples | at most 0.05 | 0.0289 | | | rate |
 | no_fire, spikes at 0.5 nA and 70 C | 0 | 0 | 0 | 0 | nofire |
 | supply_current (uA) | at most 1.2 | 0.856 | | | power |
-| model_agreement (%) | at most 5 | not built | | | model |
+| model_agreement (%) | at most 5 | 0.43 | 0.42 | 0.66 | model |
 | powerup_width_min, project row (us) | at least 0.15 | 0.197 | 0.183 | 0.194 | powerup |
 | powerup_width_max, project row (us) | at most 0.25 | 0.277 | 0.235 | 0.334 | powerup |
 
@@ -123,22 +123,24 @@ Rate against input on the extracted channel, transfer bench, from the same run a
 | 100 | 171.22 | 136.27 | 218.76 |
 | Deviation from the best-fit line | 1.67% | 1.38% | 2.10% |
 
-The curve of rate against input over the full 0.5 to 200 nA, with the Verilog-A model beside the transistors, belongs here. It comes from the model bench, which is not built yet.
+![Rate against input, Verilog-A model and extracted channel](plots/model_transfer.png)
+
+The curve comes from `make model_transfer`: the Verilog-A model over 0.5 to 200 nA at each corner, with the parameters that the model bench fits there, beside the transfer bench's rates on the extracted channel (doc/model.md). From 2 to 100 nA the model stays within 1.8% of the transistors, with its largest error at 2 nA.
 
 ## Leak codes
 
-Leak current drawn from the membrane, with MEM held at the idle V_TH of the corner and at half of it, from the leak bench (schematic of lif_bias, lif_membrane and lif_comparator, MEM held by a source). The static firing onset is the input at which the synapse, whose gain is within 0.8% of 1 over the range, just matches the leak at V_TH, so it is about the first column. The onset of each code from the Verilog-A model goes in the last column once the model is built.
+Leak current drawn from the membrane, with MEM held at the idle V_TH of the corner and at half of it, from the leak bench (schematic of lif_bias, lif_membrane and lif_comparator, MEM held by a source). The static firing onset is the input at which the synapse, whose gain is within 0.8% of 1 over the range, just matches the leak at V_TH, so it is about the first column. The last column is the least input that fires within 5 ms in the Verilog-A model at tt, from doc/model_onsets.csv (`make model_transfer`, 14 bisection steps). Over the three corners the model puts the onset of code 1 at 1.05 to 1.08 nA and that of code 7 at 6.88 to 6.98 nA.
 
 | Code | tt at V_TH (nA) | ss_cold at V_TH (nA) | ff_hot at V_TH (nA) | tt at V_TH / 2 (nA) | Onset, model (nA) |
 |---|---|---|---|---|---|
-| 0 | 0.0011 | 0.0010 | 0.0049 | 0.0006 | |
-| 1 | 0.983 | 0.977 | 0.992 | 0.967 | |
-| 2 | 1.965 | 1.953 | 1.980 | 1.933 | |
-| 3 | 2.947 | 2.929 | 2.966 | 2.899 | |
-| 4 | 3.928 | 3.904 | 3.955 | 3.865 | |
-| 5 | 4.910 | 4.880 | 4.942 | 4.831 | |
-| 6 | 5.892 | 5.855 | 5.930 | 5.797 | |
-| 7 | 6.874 | 6.831 | 6.917 | 6.763 | |
+| 0 | 0.0011 | 0.0010 | 0.0049 | 0.0006 | none |
+| 1 | 0.983 | 0.977 | 0.992 | 0.967 | 1.063 |
+| 2 | 1.965 | 1.953 | 1.980 | 1.933 | 2.031 |
+| 3 | 2.947 | 2.929 | 2.966 | 2.899 | 3.001 |
+| 4 | 3.928 | 3.904 | 3.955 | 3.865 | 3.991 |
+| 5 | 4.910 | 4.880 | 4.942 | 4.831 | 4.963 |
+| 6 | 5.892 | 5.855 | 5.930 | 5.797 | 5.937 |
+| 7 | 6.874 | 6.831 | 6.917 | 6.763 | 6.910 |
 
 V_TH in this bench reads 297.2, 340.6 and 253.4 mV. Each leg is a mirror of a 25-unit diode fed by ILK (25 nA), and the leg current rises by about 1.7% between V_TH / 2 and V_TH through the drain-induced barrier lowering of the units. Code 0 leaves only the leakage of the three open leg switches.
 
@@ -269,11 +271,10 @@ The drawn channel is 103.4 x 104.1 um, 10758 um2 by the LVS run of the channel's
 
 Figures marked with the specification's benches (rate, transfer, ripple, ripple_1mhz, vstep, nofire, power, spike, powerup) come from the CI run of `make ci` on commit b386177, the base of this branch, with the same cells and layout. Its `signoff run signoff/lif.toml` ended SIGNOFF OPEN on the pending rows, and `signoff run signoff/lif_channel.toml` ended SIGNOFF PASS with the area above. signoff's table labels these rows as met on the schematic, but the deck of each run includes Magic's extraction of lif_channel (read in the run folders' cell netlists), so they are given here as extracted.
 
-The datasheet benches (pins, supply, spiking, leak and noise under benches/datasheet/) were run by `make datasheet_runs`, one `signoff sim` a bench and corner at tt, ss_cold and ff_hot, with no mismatch. pins, supply and spiking simulate the extracted channel with the fixture of the channel benches. leak and noise simulate the schematics of their blocks, because MEM must be held by a source and the whole channel has no DC operating point (see the design notes). The rate at 20 nA of the spiking bench and the supply bench at the corner's own supply equal the rate row to the last digit printed, which cross-checks the two sets of runs. The temperature correction is the output of `make tempco`.
+The datasheet benches (pins, supply, spiking, leak and noise under benches/datasheet/) were run by `make datasheet_runs`, one `signoff sim` a bench and corner at tt, ss_cold and ff_hot, with no mismatch. pins, supply and spiking simulate the extracted channel with the fixture of the channel benches. leak and noise simulate the schematics of their blocks, because MEM must be held by a source and the whole channel has no DC operating point (see the design notes). The rate at 20 nA of the spiking bench and the supply bench at the corner's own supply equal the rate row to the last digit printed, which cross-checks the two sets of runs. The temperature correction is the output of `make tempco`. The model figures (agreement, transfer curve and onsets) come from the model bench and the model sweeps of `make model_transfer` on commit ed7c3c6, whose cells and layout are those of b386177.
 
 Not run for this datasheet:
 - a mismatch run of t_ref, V_TH or the leak codes (the only mismatch figure is the rate row at tt),
 - the datasheet benches at the crossings of the ranges (see Crossings of the ranges for the block benches there),
 - a simulation of the temperature coefficient of R_th, which ngspice cannot give,
-- any periodic or transient noise analysis, and the comparator's own noise,
-- and the Verilog-A model, its transfer curve and the firing onsets of the leak codes.
+- and any periodic or transient noise analysis, or the comparator's own noise.

@@ -178,3 +178,11 @@ A .dc sweep of IIN on the extracted channel failed gmin and source stepping at e
 - With op plots before it, the first spectrum was not in a plot named noise1. Each noise run leaves its spectrum in the plot before the current one, so the bench reads it after `setplot previous`.
 - The AC value of the input source then drove the AC run that reads C_m, which came out as 3.5e6 pF until that value was set to zero for it.
 - The body of res_xhigh_po is silent in .noise. A 300 kOhm segment read 1.93 nV/rtHz at tt, which is the thermal noise of its two heads, against 70.5 nV/rtHz for an ideal 300 kOhm resistor. The jitter estimate adds kT/C_TH for R_th by hand.
+
+## Model: leak read against the synapse's own current
+
+The first leak run of the model bench read leg 1 as 0.80 nA at MEM = 0.08 V, against 0.95 nA on the schematic (scratch run of benches/model/leak.sp at tt, extracted channel). With IIN open the synapse still sources a current into MEM that falls as its floating diode lines discharge, about 0.24 nA at 27 us and 0.03 nA at 110 us, and the holding source read it as less leak. Each leg is now switched in between two windows of code 0, from 45 us on, and read against their current interpolated in 1/t. Leg 1 then reads 0.941 nA at 0.08 V and 0.975 nA at 0.20 V.
+
+## Model: states below the charge tolerance
+
+The first model scaled its internal states to 1 uA/V, so the charge of a 1 ns state was about 1e-15 C per volt, below ngspice's charge tolerance, and the step control did not follow their edges. In an onset run at tt (code 5, 5 ms, 1 us largest step) the firing state crept up near its fold and the latch flipped inside one accepted step, which gave a 0.3 ns runt of SPIKE at 52% of VDD. The states are now scaled to 1 A/V, and the latch is set by the restored level of the firing state. The model's rate at 20 nA moved by 0.03% at tt, and the onset and transfer runs at the three corners have shown no malformed spike since.
