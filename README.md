@@ -64,7 +64,7 @@ make check    # the extractor and area tests (pytest)
 make ci       # the tests, the layout, signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-`make demo` simulates the channel at tt and writes doc/plots/mem_spike_tt.png, `make gmid` regenerates the gm/ID tables in doc/gmid/, and `make area` prints the pre-layout area estimate. `make layout` draws the layout into build/layout/ with Magic (doc/layout.md), and `make layout_png` also renders doc/plots/layout.png. `make crossings` runs the shortest bench of each block at the crossings of the ranges, outside CI (doc/crossings.md). `make model` compiles the Verilog-A model with OpenVAF (make ci does it first), and `make model_transfer` writes the model's transfer and leak onsets at each corner. `make datasheet_runs` runs the datasheet benches at the three corners, and `make rate_supply_png` and `make tempco` make the datasheet's supply curve and temperature correction. `.ci/run` installs what it needs (make and patch from Debian, the Python packages of requirements.txt) and runs `make ci`. Its last full run on a fresh clone, with an empty HOME, took 25 min 13 s on 8 cores, shared with a schematic run of the rows and two design jobs, and ended SIGNOFF OPEN for signoff/lif.toml and SIGNOFF PASS for signoff/lif_channel.toml.
+`make demo` simulates the channel at tt and writes doc/plots/mem_spike_tt.png, `make gmid` regenerates the gm/ID tables in doc/gmid/, and `make area` prints the pre-layout area estimate. `make layout` draws the layout into build/layout/ with Magic (doc/layout.md), and `make layout_png` also renders doc/plots/layout.png. `make crossings` runs the shortest bench of each block at the crossings of the ranges, outside CI (doc/crossings.md). `make model` compiles the Verilog-A model with OpenVAF (make ci does it first), and `make model_transfer` writes the model's transfer and leak onsets at each corner. `make datasheet_runs` runs the datasheet benches at the three corners, and `make rate_supply_png` and `make tempco` make the datasheet's supply curve and temperature correction. `.ci/run` installs what it needs (make and patch from Debian, the Python packages of requirements.txt) and runs `make ci`. Its last full run on a fresh clone, with an empty HOME, took 23 min 50 s on 8 cores (commit f3da430, with the model bench and both planted circuit faults), and ended SIGNOFF OPEN for signoff/lif.toml and SIGNOFF PASS for signoff/lif_channel.toml. `signoff run signoff/lif_channel.toml --release` also ends SIGNOFF PASS.
 
 The project needs `signoff`, its sign-off tool, with ngspice, OpenVAF, Magic and the SKY130 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
