@@ -138,7 +138,8 @@ spike bench, which gave findings 10 to 20.
      - serious
      - The model's comparator gets a static offset and an integrating first stage, fitted at two
        slopes at each corner.
-     - Row ``model_agreement`` (the model is not built yet and the row stands in signoff/pending).
+     - Row ``model_agreement`` (command bench ``model``, which fits the offset and the first-stage
+       time constant at 20 and 100 nA at each corner and compares the rate at 20 nA).
    * - 15
      - ss_cold: the transfer runs at 2, 5 and 10 nA hold fewer than six spikes in their windows, so
        no linearity is printed there.

@@ -8,16 +8,12 @@ from pathlib import Path
 import numpy as np
 
 from lif import spikes
+from lif.post import _print, _times
 
 BOLTZMANN = 1.380649e-23
 SPIKE_COLUMNS = ["time", "v(spike)", "v(vdd)", "i(vidd)", "i(viin)"]
 NOISE_COLUMNS = ["frequency", "onoise_spectrum"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
-
-def _print(name, value, scale=1.0):
-    if value is not None:
-        print(f"{name} = {value * scale:.6g}")
 
 
 def _tag(value):
@@ -182,10 +178,6 @@ def jitter(folder, args):
     _print("jitter_pct", total / period, 100.0)
     _print("jitter_c2c_ns", c2c, 1e9)
     _print("lowest_hz", frequency[0])
-
-
-def _times(text):
-    return [float(value) * 1e-6 for value in text.split(",")]
 
 
 def main(argv=None):
