@@ -19,7 +19,10 @@ Rin iin_src 0 100G
 Viin iin_src iin 0
 Cin iin 0 0.5p
 Bbias ibias_src 0 I = {ibias} * min(max(v(vsrc)/1.2, 0), 1) * (1 - exp(-max(v(ibias_src), 0)/0.02))
-Rbias ibias_src 0 100G
+* The chip's sink has a finite output resistance, and the pin follows VDD (0.36 V over the
+* supply range), so the bias and the rate move with it. 2 GOhm is the least that the pin table
+* allows, so every bench runs with the worst sink the chip may have.
+Rbias ibias_src 0 2G
 Vibias ibias ibias_src 0
 Cbias ibias 0 0.5p
 

@@ -7,7 +7,7 @@ Vsupply vsrc 0 pwl(0 0 {tramp} {vdd})
 Rsupply vsrc vdd 1
 Vidd vdd vdd_ip 0
 Bbias ibias_src 0 I = {ibias} * min(max(v(vsrc)/1.2, 0), 1) * (1 - exp(-max(v(ibias_src), 0)/0.02))
-Rbias ibias_src 0 100G
+Rbias ibias_src 0 2G
 Vibias ibias ibias_src 0
 Cbias ibias 0 0.5p
 
