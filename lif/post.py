@@ -103,10 +103,6 @@ def powerup(folder, args):
         spikes.check_span(trace["time"], stop, path)
         events = spikes.find_events(trace["time"], trace["v(spike)"], trace["v(vdd)"], args.supply,
                                     ready_share=args.ready)
-        # A pulse cut short by the end of the run is not judged. One that has been high for longer
-        # than the widest legal spike is stuck, and stays in as a malformed event.
-        if events and events[-1].fall is None and events[-1].rise > trace["time"][-1] - spikes.MAX_WIDTH:
-            events.pop()
         widths = [event.width for event in events if event.width is not None]
         bad = spikes.malformed(events)
         print(f"{case}_events = {len(events)}")

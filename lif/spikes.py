@@ -130,6 +130,12 @@ def find_events(time, spike, vdd, supply=None, ready_share=SUPPLY_READY):
                   and MIN_WIDTH <= fall - rise <= MAX_WIDTH)
         events.append(Event(rise, fall, peak, base, formed))
         low_since = stop
+
+    # A pulse cut short by the end of the run is not judged. One that has been high for longer
+    # than the widest legal spike is stuck, and stays in as a malformed event.
+    if events and events[-1].fall is None and events[-1].rise > time[-1] - MAX_WIDTH:
+        if not (len(events) == 1 and share[0] > EVENT_LEVEL):
+            events.pop()
     return events
 
 

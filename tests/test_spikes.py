@@ -258,3 +258,28 @@ def test_powerup_needs_its_cases(tmp_path):
         post.main(["powerup", "--stop-us", "40", "--dir", str(tmp_path)])
     with pytest.raises(SystemExit):
         post.main(["powerup", "--cases", "fast", "--quiet", "slow", "--stop-us", "40", "--dir", str(tmp_path)])
+
+
+# PULSES CUT BY THE END OF THE RUN
+
+def test_pulse_cut_by_the_end_of_the_run_is_not_judged():
+    events = events_of("train_cut.txt")
+    assert len(events) == 12
+    assert spikes.malformed(events) == 0
+    assert spikes.rate(events) == pytest.approx(40e3, rel=1e-3)
+
+
+def test_pulse_high_at_the_end_for_longer_than_a_spike_is_malformed():
+    events = events_of("train_stuck_end.txt")
+    assert len(events) == 13
+    assert spikes.malformed(events) == 1
+    assert not events[-1].formed and events[-1].fall is None
+
+
+def test_post_rate_leaves_a_cut_pulse_unjudged(tmp_path):
+    shutil.copy(CASES / "train_cut.txt", tmp_path / "rate.txt")
+    result = run_post(tmp_path, "rate", "--stop-us", "320.1", "--supply", "1.8")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["malformed"] == 0
+    assert values["f_khz"] == pytest.approx(40.0, rel=1e-3)

@@ -58,6 +58,15 @@ def main():
     # 40 kHz, clean
     write("train_40k.txt", pulse_train(starts, [width] * 12, [1.0] * 12, stop))
 
+    # 40 kHz, and a thirteenth spike cut by the end of the run 100 ns after it rose
+    cut_stop = starts[-1] + period + 100e-9
+    write("train_cut.txt", pulse_train(starts + [starts[-1] + period], [width] * 12 + [None],
+                                       [1.0] * 13, cut_stop))
+
+    # 40 kHz, then SPIKE high for the last 3 us of the run
+    write("train_stuck_end.txt", pulse_train(starts + [starts[-1] + period], [width] * 12 + [None],
+                                             [1.0] * 13, starts[-1] + period + 3e-6))
+
     # 40 kHz, a 40 ns chatter glitch 300 ns after every spike
     glitches = [start + 300e-9 for start in starts]
     write("train_glitch.txt", pulse_train(starts + glitches, [width] * 12 + [40e-9] * 12,
