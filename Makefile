@@ -7,12 +7,16 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
 MODEL_OSDI := build/model/lif_channel.osdi
 
+# Every signoff run loads the compiled model and simulates the extracted channel, so each target
+# that simulates builds both first.
+SIM_DEPS := layout $(MODEL_OSDI)
+
 ci: check layout signoff pending
 
 check: $(MODEL_OSDI)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(MODEL_OSDI)
+signoff: $(SIM_DEPS)
 	@status=0; for config in $(SIGNED); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
@@ -47,7 +51,7 @@ layout_png: layout
 CROSSINGS := ss_cold_1v98 ff_hot_1v62 ss_cold_rc_low ff_hot_rc_high
 CROSSING_BENCHES := bias_headroom synapse_headroom comparator refractory powerup_ramps
 
-crossings: layout
+crossings: $(SIM_DEPS)
 	@mkdir -p build
 	@printf 'include = "signoff/lif.toml"\n' > build/crossings.toml
 	@printf '\n[[corner]]\nname = "ss_cold_1v98"\nprocess = "ss"\nvdd = 1.98\ntemp = 0\nres = "high"\ncap = "high"\n' >> build/crossings.toml
@@ -65,7 +69,7 @@ crossings: layout
 DATASHEET_CORNERS := tt ss_cold ff_hot
 DATASHEET_BENCHES := pins supply spiking leak noise
 
-datasheet_runs: layout
+datasheet_runs: $(SIM_DEPS)
 	@mkdir -p build/datasheet
 	@for bench in $(DATASHEET_BENCHES); do for corner in $(DATASHEET_CORNERS); do \
 		folder=build/signoff/lif.sim.$$bench/spec/$$bench/$$corner; \
@@ -107,11 +111,11 @@ build/model/runs_%.toml:
 	@mkdir -p build/model
 	@printf 'include = "signoff/lif.toml"\n' > $@
 
-build/model/fit_%.json: build/model/runs_%.toml $(MODEL_OSDI) layout
+build/model/fit_%.json: build/model/runs_%.toml $(SIM_DEPS)
 	signoff sim $< model --corner $* --samples 0
 	cp build/signoff/runs_$*.sim.model/spec/model/$*/params.json $@
 
-build/model/transfer_%.log: build/model/runs_%.toml layout
+build/model/transfer_%.log: build/model/runs_%.toml $(SIM_DEPS)
 	signoff sim $< transfer --corner $* --samples 0
 	cp build/signoff/runs_$*.sim.transfer/spec/transfer/$*/post.log $@
 
@@ -120,7 +124,7 @@ cases:
 
 # The plot is committed as doc/plots/mem_spike_tt.png, made by this target. The run's rows are
 # printed but do not stop the plot; the plot step fails if the run left no trace.
-demo:
+demo: $(SIM_DEPS)
 	-signoff sim signoff/lif.toml spike --corner tt --samples 0
 	$(PYTHON) -m lif.demo build/signoff/lif.sim.spike/spec/spike/tt/spike.txt doc/plots/mem_spike_tt.png
 
