@@ -3,7 +3,8 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: ci check signoff pending gmid demo cases area layout layout_png crossings datasheet_runs rate_supply_png tempco model model_transfer clean
+.PHONY: ci check signoff pending gmid demo cases area layout layout_png crossings datasheet_runs rate_supply_png tempco model model_transfer clean \
+	rtl-sim rtl-sweep formal flow
 
 MODEL_OSDI := build/model/lif_channel.osdi
 
@@ -127,6 +128,37 @@ cases:
 demo: $(SIM_DEPS)
 	-signoff sim signoff/lif.toml spike --corner tt --samples 0
 	$(PYTHON) -m lif.demo build/signoff/lif.sim.spike/spec/spike/tt/spike.txt doc/plots/mem_spike_tt.png
+
+# READOUT
+# The readout's benches, also run by signoff/lif_array.toml. Each recipe fails when a tool fails
+# or when the run printed no figure.
+READOUT_RTL := rtl/lif_aer.sv rtl/lif_aer_capture.sv rtl/lif_aer_core.sv rtl/lif_aer_reset.sv rtl/lif_aer_sync.sv
+LOGIC := build/logic
+
+$(LOGIC)/%.vvp: benches/logic/%.sv $(READOUT_RTL)
+	@mkdir -p $(LOGIC)
+	iverilog -g2012 -o $@ -s $* $< $(READOUT_RTL)
+
+rtl-sim: $(LOGIC)/lif_aer_tb.vvp $(LOGIC)/lif_aer_reset_tb.vvp
+	@vvp -n $(LOGIC)/lif_aer_tb.vvp > $(LOGIC)/bench.log || { cat $(LOGIC)/bench.log; exit 1; }
+	@vvp -n $(LOGIC)/lif_aer_reset_tb.vvp > $(LOGIC)/reset.log || { cat $(LOGIC)/reset.log; exit 1; }
+	@cat $(LOGIC)/bench.log $(LOGIC)/reset.log
+	@grep -q '^failures = [0-9]*$$' $(LOGIC)/bench.log || { echo "rtl-sim: the bench printed no failures" >&2; exit 1; }
+	@grep -q '^unknown_outputs = [0-9]*$$' $(LOGIC)/reset.log || { echo "rtl-sim: the reset test printed no unknown_outputs" >&2; exit 1; }
+
+# The least CLK without OVERFLOW, eight channels at 20 nA and at 200 nA enabled together (doc/array.md).
+rtl-sweep: $(LOGIC)/lif_aer_tb.vvp
+	@for current in 20 200; do \
+		vvp -n $(LOGIC)/lif_aer_tb.vvp +sweep=$$current > $(LOGIC)/sweep_$$current.log || exit 1; \
+		grep -E '^(least_clock_mhz|input_na|failures) = ' $(LOGIC)/sweep_$$current.log || exit 1; \
+	done
+
+formal:
+	@mkdir -p build/formal
+	@formal/run.sh
+
+flow:
+	@flow/run.sh
 
 clean:
 	rm -rf build
