@@ -14,6 +14,7 @@ for {set i 0} {$i < 8} {incr i} {
 }
 set_propagated_clock [all_clocks]
 read_vcd -scope lif_aer_power_tb/dut $::env(VCD)
+report_activity_annotation
 report_power -digits 4
 
 # design_power lists internal, switching, leakage and total for the design, then the same four
