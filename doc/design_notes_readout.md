@@ -4,7 +4,7 @@ Each entry is a failure met while building the readout, with its cause and the f
 
 ## Events owed when EN falls
 
-A first design let the sent count follow the capture count while EN is low, and served only enabled channels. Both drop or hold events that were counted while EN was high but not yet sent when it fell, and with back-pressure those can be hundreds of cycles old. A variant of the core whose arbiter served only enabled channels held them until the channel was enabled again, and the logic bench counted 3 late and 35 false events in one run (a scratch copy, outside CI). The core now keeps a count of owed events per channel. Arrivals are added only while the synchronised EN is high, and owed events are served whatever EN does. This costs `seen` and `owed` (six flops a channel) in place of `sent` (three), so the readout has 146 flops, against about 100 first estimated.
+A sent count that follows the capture count while EN is low, as first planned, drops the events that were counted while EN was high but not yet sent when it fell, and under back-pressure those can be many cycles old. This was worked through by hand and not built. Serving only enabled channels fails as well. A variant of the core whose arbiter served only enabled channels held those events until the channel was enabled again, and the logic bench counted 3 late and 35 false events in one run (a scratch copy, outside CI). The core now keeps a count of owed events per channel. Arrivals are added only while the synchronised EN is high, and owed events are served whatever EN does. This costs `seen` and `owed` (six flops a channel) in place of `sent` (three), so the readout has 146 flops, against about 100 first estimated.
 
 ## Checker that missed a late OVERFLOW
 
