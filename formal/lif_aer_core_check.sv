@@ -1,5 +1,5 @@
-`timescale 1ns / 1ps
 // Formal harness of lif_aer_core with the synchronised counts and EN as free inputs.
+`timescale 1ns / 1ps
 module lif_aer_core_check (
   input logic        CLK,
   input logic        reset_n,

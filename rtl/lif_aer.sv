@@ -1,5 +1,5 @@
-`timescale 1ns / 1ps
 // Address-event readout of the eight-channel LIF array.
+`timescale 1ns / 1ps
 module lif_aer (
   input  logic       CLK,
   input  logic       RST_N,

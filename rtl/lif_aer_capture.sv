@@ -1,5 +1,5 @@
-`timescale 1ns / 1ps
 // Three-bit Gray count of the rising edges of one SPIKE pin.
+`timescale 1ns / 1ps
 module lif_aer_capture (
   input  logic       SPIKE,
   input  logic       RST_N,

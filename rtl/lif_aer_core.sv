@@ -1,5 +1,5 @@
-`timescale 1ns / 1ps
 // Event counts, round-robin arbiter and output register of the readout, all on CLK.
+`timescale 1ns / 1ps
 module lif_aer_core (
   input  logic        CLK,
   input  logic        reset_n,

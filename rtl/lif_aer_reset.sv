@@ -1,5 +1,5 @@
-`timescale 1ns / 1ps
 // Reset synchroniser, asserted with RST_N and released on CLK.
+`timescale 1ns / 1ps
 module lif_aer_reset (
   input  logic CLK,
   input  logic RST_N,

@@ -1,5 +1,5 @@
-`timescale 1ns / 1ps
 // Two-flop synchroniser onto CLK.
+`timescale 1ns / 1ps
 module lif_aer_sync #(
   parameter int WIDTH = 1
 ) (

@@ -1,5 +1,5 @@
-`timescale 1ns / 1ps
 // Activity run of the routed lif_aer netlist for the power report.
+`timescale 1ns / 1ps
 module lif_aer_power_tb;
 
   localparam real SPIKE_PERIOD = 27700.0;   // ns, 36.1 kHz, the channel at 20 nA and tt

@@ -1,5 +1,5 @@
-`timescale 1ns / 1ps
 // Reset test of lif_aer: no output may be unknown once RST_N has been asserted.
+`timescale 1ns / 1ps
 module lif_aer_reset_tb;
 
   localparam real PERIOD = 100.0;           // ns

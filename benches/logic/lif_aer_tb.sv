@@ -1,5 +1,5 @@
-`timescale 1ns / 1ps
 // Self-checking testbench of lif_aer around a behavioural model of eight channels.
+`timescale 1ns / 1ps
 module lif_aer_tb;
 
   // CHANNEL AT TT
