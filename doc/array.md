@@ -75,7 +75,7 @@ The checker counts as failures every lost, false or misaddressed event, a latenc
 
 **Proof** (`make formal`, formal/). SymbiYosys with ABC's PDR on `lif_aer_core`, with the synchronised counts and EN as free inputs. The counts start at zero in reset and step by at most two Gray codes a cycle. The harness keeps its own count of events owed from the inputs and the bus. Before OVERFLOW it proves that no event is put on the bus for a channel that owes none (no false or misaddressed event), and that a channel with an owed event gets it onto the bus within 8 moving edges from its first full cycle or from its last load (no lost event, and 2 + 1 + 8 = 11 edges from the SPIKE edge). It also proves that OVERFLOW rises only after an owed count of six and always then. A second task asks for 7 edges and must be refuted, which shows that the assumptions allow the worst case. The synchronisers, the capture counters and metastability are outside the proof.
 
-**Planted fault.** tests/faults/stuck_arbiter_pointer.patch stops the round-robin pointer, and logic_bench must fail with it. Before the fault was chosen, seven variants of the core were run through the logic bench once each (scratch copies in build/, outside CI). Six failed it: the stuck pointer (89 failures), serving only enabled channels (38), OVERFLOW at 5 (26) and at 7 (18), channel 5 reported as 4 (22,487), and arrivals counted while disabled (2,492). The seventh kept EV_VALID high after OVERFLOW, which the bench does not judge, and passed.
+**Planted fault.** tests/faults/stuck_arbiter_pointer.patch stops the round-robin pointer. Both logic_bench and formal_proof must fail with it, and both did in the faults run on 262ad9c (the proof fails on the latency property). Before the fault was chosen, seven variants of the core were run through the logic bench once each (scratch copies in build/, outside CI). Six failed it: the stuck pointer (89 failures), serving only enabled channels (38), OVERFLOW at 5 (26) and at 7 (18), channel 5 reported as 4 (22,487), and arrivals counted while disabled (2,492). The seventh kept EV_VALID high after OVERFLOW, which the bench does not judge, and passed.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -88,13 +88,13 @@ The checker counts as failures every lost, false or misaddressed event, a latenc
 | unproved | 0 | formal, RTL |
 | bound_refuted | 1 | formal, RTL |
 
-The logic and formal figures come from `signoff sim signoff/lif_array.toml logic --corner tt` and `... formal --corner tt` on commit db9da4a.
+The logic and formal figures come from `signoff sim signoff/lif_array.toml logic --corner tt` and `... formal --corner tt` on commit db9da4a, and `signoff run signoff/lif_array.toml --only spec,faults` on 262ad9c gave the same.
 
 ### Flow
 
 `make flow` (flow/run.sh) runs the kit's stock OpenROAD flow for sky130hd on flow/config.mk, with WORK_HOME in build/flow and NUM_CORES from the environment (default 2). Setup is repaired at ss_n40C_1v60 and hold at ff_100C_1v95 (CORNERS = slow fast), with 0.1 ns of hold margin. The script then times the routed design with OpenSTA at the four views below, each with its extracted parasitics (OpenRCX), propagated clocks and a 5% derate (early 0.95, late 1.05). It counts the router's DRC report, checks antennas and counts the cells, and it fails when any report is missing.
 
-The figures come from the routed netlist, in `signoff sim signoff/lif_array.toml flow --corner tt` on commit 5ca8cd7. The same run on db9da4a gave the same figures.
+The figures come from the routed netlist, in `signoff sim signoff/lif_array.toml flow --corner tt` on commit 5ca8cd7. The same run on db9da4a and the rows of `signoff run signoff/lif_array.toml --only spec,faults` on 262ad9c gave the same figures.
 
 | View | Worst setup slack | Worst hold slack |
 |---|---|---|
