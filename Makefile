@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: ci check signoff pending gmid demo cases area layout layout_png crossings datasheet_runs rate_supply_png tempco model model_transfer clean
+.PHONY: ci check signoff pending gmid demo cases area layout layout_png antenna nomim nomim_config rate_mismatch crossings datasheet_runs rate_supply_png tempco model model_transfer clean
 
 MODEL_OSDI := build/model/lif_channel.osdi
 
@@ -44,6 +44,43 @@ layout:
 layout_png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/lif_channel.gds doc/plots/layout.png
 	$(PYTHON) -m lif.plots shrink doc/plots/layout.png
+
+# signoff checks no antenna rule, so Magic's antenna check runs here, outside CI, on a copy of the
+# layout in build/antenna/. Its log is build/antenna/antenna.log, and the target fails unless the
+# log ends with no violation.
+antenna: layout
+	rm -rf build/antenna
+	mkdir -p build/antenna
+	cp build/layout/*.mag build/antenna/
+	cd build/antenna && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/antenna.tcl </dev/null > antenna.log 2>&1
+	@grep "^antenna violations:" build/antenna/antenna.log || { echo "antenna: no result in build/antenna/antenna.log" >&2; exit 1; }
+	@grep -q "^antenna violations: 0$$" build/antenna/antenna.log
+
+# Magic counts the metal4 over metal3 inside each MIM square's own plates as a capacitor between
+# the plates (72 fF of MEM). nomim writes the extracted channel without that count and a copy of
+# signoff/lif.toml that simulates it, and runs the rate bench there at the extreme corners.
+NOMIM_CONFIG := build/nomim/lif_nomim.toml
+RATE_CORNERS := ss_cold,ff_hot
+
+nomim_config: layout $(MODEL_OSDI)
+	signoff extract signoff/lif_channel.toml lif_channel
+	@mkdir -p build/nomim
+	$(PYTHON) -m lif.mimcap build/extracted/lif_channel.spice build/nomim/lif_channel.spice
+	sed 's#^layout = "build/layout/lif_channel.mag"$$#&\nextracted = "build/nomim/lif_channel.spice"#' signoff/lif.toml > $(NOMIM_CONFIG)
+	@grep -q '^extracted = ' $(NOMIM_CONFIG) || { echo "nomim: no layout key for lif_channel in signoff/lif.toml" >&2; exit 1; }
+
+nomim: nomim_config
+	signoff sim $(NOMIM_CONFIG) rate --corner $(RATE_CORNERS) --samples 0 -j 2 --out build/nomim/rate
+
+# The 30 fixed-seed mismatch samples of the rate bench at the extreme corners, outside CI, on the
+# extracted channel (MISMATCH_CONFIG=$(NOMIM_CONFIG) runs them without the MIM count). Each corner
+# takes about 50 core-minutes. The window is printed with the resistor's temperature correction.
+MISMATCH_CONFIG ?= signoff/lif.toml
+
+rate_mismatch: $(SIM_DEPS)
+	signoff sim $(MISMATCH_CONFIG) rate --corner $(RATE_CORNERS) --samples 30 -j 2 --out build/mismatch
+	$(PYTHON) -m lif.tempco --samples build/mismatch/spec/values.csv
 
 # The crossings of the ranges, run once outside CI: the shortest bench of each block at corners
 # that signoff/lif.toml does not hold. The configuration is written to build/, because adding its

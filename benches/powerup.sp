@@ -1,4 +1,4 @@
-LIF channel power-up, fast and slow supply ramps
+LIF channel power-up, fast and slow supply ramps and a late bias sink
 .param iin=200n ibias=100n tramp=1u vstart={vdd} vend={vdd} tstep=1 rip=0 rip_period=100n rip_delay=1
 .include $ROOT/benches/lib/fixture.spice
 .include $ROOT/cells/lif_channel.spice
@@ -31,6 +31,22 @@ alterparam tramp=1u
 reset
 tran 5n 30u 0 50n uic
 wrdata powerup_ramp_1u_nobias.txt v(spike) v(vdd)
+
+* LATE BIAS SINK, 200 NA AND 20 NA
+* The sink turns on 40 us after a 1 us ramp, as when a channel of the array is enabled. MEM has
+* crept up meanwhile, so the comparator reads fire as soon as it is biased, while the IBIAS line is
+* still coming down.
+alterparam ibias=100n
+alterparam iin=200n
+alterparam sink_on=40u
+reset
+tran 1n 80u 0 2n uic
+wrdata powerup_late_200n.txt v(spike) v(vdd)
+
+alterparam iin=20n
+reset
+tran 5n 100u 0 5n uic
+wrdata powerup_late_20n.txt v(spike) v(vdd)
 
 .endc
 .end

@@ -87,4 +87,16 @@ XCIDLE VDD idle sky130_fd_pr__cap_mim_m3_1 w=2 l=2  ; 9 fF, smallest MIM
 XNINV2 FIRE idle VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; holds FIRE low at low supply
 XPINV2 FIRE idle VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; drives the FIRE wire, 32 fF and two gates
 XCFIRE FIRE VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4  ; 32 fF
+
+* BIAS HOLD-OFF
+* After a fast supply ramp, or a bias sink that turns on late, the IBIAS line needs 10 to 12 us to
+* come down, and IREF, which sets the width of a spike, is short for that long. hold keeps the gain
+* node at VSS until a copy of ICMP has pulled it down from VDD, about 7 us of full ICMP after it
+* starts to flow, so the first spike comes with the bias within a few % of its final value. ICMP
+* and IREF are single units on the same gate line and rise together. Once the bias is gone, only
+* the off leakage of XPHOLDK lifts hold again.
+XCHOLD hold VDD sky130_fd_pr__cap_mim_m3_1 w=4 l=4  ; 32 fF, carries hold up with the supply
+XNHOLD hold ICMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit copy of the ICMP diode, 6 nA
+XNHOLDG gain hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as a clamp copy; off once hold is down, about 1 pA
+XPHOLDK hold VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; off, leaks hold back up without bias
 .ends lif_comparator

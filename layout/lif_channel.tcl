@@ -655,7 +655,7 @@ trunk_port VSS $span(VSS) bottom
 # LIF_MEMBRANE
 # Rows of four 0.5/8 leak units on the ILK line: the diode, the legs of 4, 2 and 1 units, and
 # the leg switches at the right of the row with leg 0. C_m is drawn over the rows as four
-# 14 um squares whose bottom plates merge into one metal3 shield on VSS.
+# 13.95 um squares whose bottom plates merge into one metal3 shield on VSS.
 
 load lif_membrane -force
 
@@ -692,7 +692,7 @@ set bottom [dict get $buses _bottom]
 set capx 4.0
 set capy -13.0
 foreach {name dx dy} {cm_1 -8.1 7.7 cm_2 8.1 7.7 cm_3 -8.1 -7.7 cm_4 8.1 -7.7} {
-    lassign [mim $name [expr {$capx + $dx}] [expr {$capy + $dy}] 14] x1 y1 x2 y2
+    lassign [mim $name [expr {$capx + $dx}] [expr {$capy + $dy}] 13.95] x1 y1 x2 y2
     set tab [expr {$dy > 0 ? $y1 + 1.0 : $y2 - 1.0}]
     rect m4 [expr {$x1 + 0.3}] $capy [expr {$x1 + 2.8}] $tab
 }
@@ -775,7 +775,7 @@ set comparator [dict create \
     leak_w 1.5 leak_fingers 0 \
     pull_w 0.84 pull_l 1 \
     inv1n_w 0.84 inv1p_w 0.42 inv1p_l 0.5 inv2_w 0.84 \
-    cth_w 25 cth_count 2 cpull_w 2 cidle_w 2 cfire_w 4 \
+    cth_w 25 cth_count 2 cpull_w 2 cidle_w 2 cfire_w 4 chold_w 4 \
     rth_w 0.35 rth_l 40.7 rth_segments 10]
 
 # Contact nets of an nf-finger device whose contacts alternate between two nets.
@@ -818,20 +818,22 @@ proc comparator_rows {x0} {
         [list nfet_01v8 $load_w $load_l {VSS pull_gate} {th_diode} none]]]
     set clamp [concat mem_out [alternate $gain_copies VSS gain]]
     dict set rows clamp [pack $x0 0.3 [list \
-        [list nfet_01v8 $clamp_w $clamp_l $clamp [repeat [expr {$gain_copies + 1}] mem_out] none] \
         [list nfet_01v8 $inv1n_w 0.15 {VSS idle} {gain} none] \
-        [list nfet_01v8 $inv2_w 0.15 {VSS FIRE} {idle} none]]]
+        [list nfet_01v8 $inv2_w 0.15 {VSS FIRE} {idle} none] \
+        [list nfet_01v8 $clamp_w $clamp_l $clamp [repeat [expr {$gain_copies + 1}] mem_out] none]]]
     set leak {}
     for {set k 0} {$k < $leak_fingers} {incr k} {
         lappend leak [list nfet_01v8 $leak_w 0.15 {VSS gain} {~} none]
     }
-    set sink [concat gain [alternate $sink_diodes VSS ICMP]]
+    set sink [concat gain [alternate $sink_diodes VSS ICMP] hold]
     dict set rows sink [pack $x0 0.3 [concat $leak [list \
-        [list nfet_01v8 $sink_w $sink_l $sink [repeat [expr {$sink_diodes + 1}] ICMP] none]]]]
+        [list nfet_01v8 $sink_w $sink_l $sink [repeat [expr {$sink_diodes + 2}] ICMP] none] \
+        [list nfet_01v8 $clamp_w $clamp_l {gain VSS} {hold} none]]]]
     dict set rows pmos [pack $x0 0.3 [list \
         [list pfet_01v8 $pull_w $pull_l {pull_gate VDD gain} {pull_gate pull_gate} none] \
         [list pfet_01v8 $inv1p_w $inv1p_l {VDD idle} {gain} none] \
-        [list pfet_01v8 $inv2_w 0.15 {VDD FIRE} {idle} none]]]
+        [list pfet_01v8 $inv2_w 0.15 {VDD FIRE} {idle} none] \
+        [list pfet_01v8 0.42 0.15 {VDD hold} {~} none]]]
     return $rows
 }
 
@@ -845,7 +847,7 @@ set iref_x [expr {$bdx + 41.2}]
 set ith_x [expr {$bdx + 41.8}]
 set cmp_trunks [dict create ITAIL $itail_x ICMP $icmp_x ITH $ith_x]
 set x [expr {$itail_x - 5 * $pitch}]
-foreach net {FIRE MEM idle gain pull_gate} {
+foreach net {MEM idle FIRE gain pull_gate} {
     dict set cmp_trunks $net $x
     set x [expr {$x + $pitch}]
 }
@@ -874,11 +876,11 @@ set items [list \
     [list row top [dict get $rows top]] \
     [list channel ITAIL [list tap [list $px1 $px2] split 1]] \
     [list row load [dict get $rows load]] \
-    {channel VSS} \
+    {channel VSS {split 1 order {} bottom_order {idle mem_out gain}}} \
     [list row clamp [dict get $rows clamp]] \
-    {channel VSS} \
+    {channel VSS {split 1 order {FIRE gain mem_out idle}}} \
     [list row sink [dict get $rows sink]] \
-    {channel VSS} \
+    {channel VSS {order {ICMP hold gain pull_gate idle}}} \
     [list row pmos [dict get $rows pmos]] \
     {channel VDD} \
 ]
@@ -919,11 +921,13 @@ rect nwell [expr {$cx1 - 0.18}] [expr {$yvdd - 0.39}] [expr {$cx2 + 0.18}] [expr
 # the bottom plate's via column, to a via stack on its trunk.
 set vss_x [expr {$cx2 + 0.6}]
 set vdd_x [expr {$cx2 + 0.6 + $pitch}]
+dict set cmp_trunks hold [expr {$cx2 + 0.6 + 2 * $pitch}]
 set cap_x [expr {($cx1 + $cx2) / 2.0}]
 set small [list \
     [list cidle $cidle_w idle VDD [expr {$cbottom + 3.0}]] \
     [list cpull $cpull_w pull_gate VDD [expr {$cbottom + 7.0}]] \
-    [list cfire $cfire_w VSS FIRE [expr {$cbottom + 12.0}]]]
+    [list cfire $cfire_w VSS FIRE [expr {$cbottom + 12.0}]] \
+    [list chold $chold_w VDD hold [expr {$cbottom + 18.5}]]]
 set ends [dict create MEM [list [expr {$cbottom - 0.3}]] FIRE [list [expr {$cbottom - 0.3}]] \
     ITAIL [list [expr {$btop + 0.2}]] ICMP [list [expr {$btop + 0.2}]] ITH [list [expr {$btop + 0.2}]] \
     VSS [list [expr {$cbottom - 0.3}] [expr {$btop + 0.6}]] VDD [list [expr {$cbottom - 0.3}]]]

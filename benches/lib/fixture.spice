@@ -18,7 +18,11 @@ Bin 0 iin_src I = {iin} * min(max(v(vsrc)/1.2, 0), 1) * (1 - exp(-max(v(vdd) - v
 Rin iin_src 0 100G
 Viin iin_src iin 0
 Cin iin 0 0.5p
-Bbias ibias_src 0 I = {ibias} * min(max(v(vsrc)/1.2, 0), 1) * (1 - exp(-max(v(ibias_src), 0)/0.02))
+* sink_on turns the sink on late, in 10 ns, as when a channel of the array is enabled. Its
+* default lies before the run, so the sink follows the supply.
+.param sink_on=-1
+Bbias ibias_src 0 I = {ibias} * min(max(v(vsrc)/1.2, 0), 1) * min(max((time - sink_on)/10n, 0), 1)
++ * (1 - exp(-max(v(ibias_src), 0)/0.02))
 * The chip's sink has a finite output resistance, and the pin follows VDD (0.36 V over the
 * supply range), so the bias and the rate move with it. 2 GOhm is the least that the pin table
 * allows, so every bench runs with the worst sink the chip may have.
