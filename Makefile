@@ -80,7 +80,7 @@ MISMATCH_CONFIG ?= signoff/lif.toml
 
 rate_mismatch: $(SIM_DEPS)
 	signoff sim $(MISMATCH_CONFIG) rate --corner $(RATE_CORNERS) --samples 30 -j 2 --out build/mismatch
-	$(PYTHON) -m lif.tempco --samples build/mismatch/spec/values.csv
+	$(PYTHON) -m lif.tempco --samples build/mismatch/spec/rate --dead-us 0.55
 
 # The crossings of the ranges, run once outside CI: the shortest bench of each block at corners
 # that signoff/lif.toml does not hold. The configuration is written to build/, because adding its

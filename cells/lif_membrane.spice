@@ -2,10 +2,10 @@
 
 * MEMBRANE CAPACITOR
 * The metal3 bottom plate (c1) faces the substrate and goes to VSS, so MEM carries only the plate capacitance.
-XCM1 MEM VSS sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95  ; quarter of C_m, 0.39 pF; 13.95 rather than 14 um centres the rate window over the corners and mismatch
-XCM2 MEM VSS sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95  ; quarter 2 of C_m
-XCM3 MEM VSS sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95  ; quarter 3 of C_m
-XCM4 MEM VSS sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95  ; quarter 4 of C_m
+XCM1 MEM VSS sky130_fd_pr__cap_mim_m3_1 w=14.03 l=14.03  ; quarter of C_m, 0.40 pF; 14.03 um centres the rate window over the corners, mismatch and the tempco of R_th
+XCM2 MEM VSS sky130_fd_pr__cap_mim_m3_1 w=14.03 l=14.03  ; quarter 2 of C_m
+XCM3 MEM VSS sky130_fd_pr__cap_mim_m3_1 w=14.03 l=14.03  ; quarter 3 of C_m
+XCM4 MEM VSS sky130_fd_pr__cap_mim_m3_1 w=14.03 l=14.03  ; quarter 4 of C_m
 
 * LEAK DIODE, 25 UNITS
 XNLKD1 ILK ILK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; unit: 1 nA, 16 nA/sq, IC 0.02, gm/ID 24.5

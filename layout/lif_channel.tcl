@@ -655,7 +655,7 @@ trunk_port VSS $span(VSS) bottom
 # LIF_MEMBRANE
 # Rows of four 0.5/8 leak units on the ILK line: the diode, the legs of 4, 2 and 1 units, and
 # the leg switches at the right of the row with leg 0. C_m is drawn over the rows as four
-# 13.95 um squares whose bottom plates merge into one metal3 shield on VSS.
+# 14.03 um squares whose bottom plates merge into one metal3 shield on VSS.
 
 load lif_membrane -force
 
@@ -691,12 +691,12 @@ set bottom [dict get $buses _bottom]
 # C_M
 set capx 4.0
 set capy -13.0
-foreach {name dx dy} {cm_1 -8.1 7.7 cm_2 8.1 7.7 cm_3 -8.1 -7.7 cm_4 8.1 -7.7} {
-    lassign [mim $name [expr {$capx + $dx}] [expr {$capy + $dy}] 13.95] x1 y1 x2 y2
+foreach {name dx dy} {cm_1 -8.15 7.75 cm_2 8.15 7.75 cm_3 -8.15 -7.75 cm_4 8.15 -7.75} {
+    lassign [mim $name [expr {$capx + $dx}] [expr {$capy + $dy}] 14.03] x1 y1 x2 y2
     set tab [expr {$dy > 0 ? $y1 + 1.0 : $y2 - 1.0}]
     rect m4 [expr {$x1 + 0.3}] $capy [expr {$x1 + 2.8}] $tab
 }
-rect m3 [expr {$capx - 16.03}] [expr {$capy - 14.9}] [expr {$capx + 16.03}] [expr {$capy + 14.9}]
+rect m3 [expr {$capx - 16.1}] [expr {$capy - 15.0}] [expr {$capx + 16.1}] [expr {$capy + 15.0}]
 set memx 27.4
 rect m4 [expr {$capx - 15.5}] [expr {$capy - 0.25}] [expr {$memx + 0.3}] [expr {$capy + 0.25}]
 via3 $memx $capy

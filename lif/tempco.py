@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import sys
@@ -75,6 +76,33 @@ def read_figure(path, name):
         raise CardError(f"{path}: {name} is not a number") from None
 
 
+def samples(folder, name):
+    """The figure of each mismatch sample by corner, from the run folders CORNER_sample_N that
+    signoff sim leaves for a bench, each with the post script's log."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise CardError(f"{folder}: no run folder")
+    found = {}
+    for run in sorted(folder.iterdir(), key=lambda path: path.name):
+        match = re.fullmatch(r"(?P<corner>.+)_sample_(?P<index>\d+)", run.name)
+        if not match or not run.is_dir():
+            continue
+        found.setdefault(match["corner"], {})[int(match["index"])] = read_figure(run / "post.log", name)
+    if not found:
+        raise CardError(f"{folder}: no sample folders")
+    return {corner: [values[index] for index in sorted(values)] for corner, values in found.items()}
+
+
+def window(rates, ratio=1.0, dead=0.0):
+    """Mean, sigma and the mean less and plus three sigma of the corrected rates."""
+    if len(rates) < 2:
+        raise CardError("a window needs at least two samples")
+    corrected = [corrected_rate(rate, ratio, dead) for rate in rates]
+    mean = sum(corrected) / len(corrected)
+    sigma = math.sqrt(sum((rate - mean) ** 2 for rate in corrected) / (len(corrected) - 1))
+    return mean, sigma, mean - 3 * sigma, mean + 3 * sigma
+
+
 def corners(limits_path):
     with open(limits_path, "rb") as handle:
         table = tomllib.load(handle)
@@ -89,6 +117,9 @@ def main(argv=None):
     parser.add_argument("--pdk", default=os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A"))
     parser.add_argument("--limits", default="signoff/lif.limits.toml")
     parser.add_argument("--rates", help="folder of the spiking logs of each corner, whose rate at 20 nA is corrected too")
+    parser.add_argument("--samples", help="run folder of a mismatch run of the rate bench (spec/rate), whose window is given too")
+    parser.add_argument("--figure", default="f_khz", help="figure of each sample, in kHz")
+    parser.add_argument("--dead-us", type=float, default=0.0, help="dead time kept out of the correction of the samples")
     args = parser.parse_args(argv)
 
     try:
@@ -102,6 +133,7 @@ def main(argv=None):
         print(f"tnom_c = {tnom:g}")
 
         cases = [(f"nom_{temp:g}c", "nom", temp) for temp in (0.0, 27.0, 70.0)] + corners(args.limits)
+        sampled = samples(args.samples, args.figure) if args.samples else {}
         for name, sheet_name, temp in cases:
             if sheet_name not in sheets:
                 raise CardError(f"{name}: no sheet resistance for res = {sheet_name!r}")
@@ -116,6 +148,22 @@ def main(argv=None):
                 dead = read_figure(Path(args.rates) / f"spiking.{name}.log", "t_dead_20n_us") * 1e-6
                 print(f"{name}_f_sim_khz = {rate * 1e-3:.5g}")
                 print(f"{name}_f_silicon_khz = {corrected_rate(rate, ratio, dead) * 1e-3:.5g}")
+            if args.samples:
+                found = sampled.pop(name, None)
+                if found is None:
+                    continue
+                dead = args.dead_us * 1e-3
+                for label, factor in (("sim", 1.0), ("silicon", ratio)):
+                    mean, sigma, low, high = window(found, factor, dead)
+                    print(f"{name}_{label}_samples = {len(found)}")
+                    print(f"{name}_{label}_mean_khz = {mean:.5g}")
+                    print(f"{name}_{label}_sigma_pct = {100 * sigma / mean:.4g}")
+                    print(f"{name}_{label}_low_3sigma_khz = {low:.5g}")
+                    print(f"{name}_{label}_high_3sigma_khz = {high:.5g}")
+                    print(f"{name}_{label}_lowest_khz = {min(corrected_rate(rate, factor, dead) for rate in found):.5g}")
+                    print(f"{name}_{label}_highest_khz = {max(corrected_rate(rate, factor, dead) for rate in found):.5g}")
+        if sampled:
+            raise CardError(f"{args.samples}: samples at corners with no card: {', '.join(sorted(sampled))}")
     except (CardError, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"lif.tempco: {error}", file=sys.stderr)
         return 1

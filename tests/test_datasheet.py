@@ -230,3 +230,47 @@ def test_supply_log_needs_three_rates(tmp_path):
         plots.read_supply(tmp_path / "supply.tt.post")
     (tmp_path / "supply.tt.post").write_text("f_1p62_khz = 36.1\nf_1p8_khz = 36.2\nf_1p98_khz = 36.3\n")
     assert plots.read_supply(tmp_path / "supply.tt.post")[1] == (1.8, 36.2)
+
+
+# MISMATCH WINDOW
+
+def test_window_of_known_samples():
+    mean, sigma, low, high = tempco.window([10.0, 20.0, 30.0])
+    assert (mean, sigma, low, high) == pytest.approx((20.0, 10.0, -10.0, 50.0))
+    mean, sigma, low, high = tempco.window([10.0, 20.0, 30.0], ratio=2.0)
+    assert (mean, sigma) == pytest.approx((10.0, 5.0))
+
+
+def test_window_keeps_the_dead_time_out_of_the_correction():
+    # 1/f = 0.1 ms, of which 0.02 ms is dead time; doubling R_th doubles the other 0.08 ms only.
+    mean, _, _, _ = tempco.window([10.0, 10.0], ratio=2.0, dead=0.02)
+    assert mean == pytest.approx(1.0 / 0.18)
+
+
+def write_sample(folder, name, text):
+    run = folder / name
+    run.mkdir()
+    (run / "post.log").write_text(text)
+
+
+def test_samples_are_grouped_by_corner(tmp_path):
+    write_sample(tmp_path, "ff_hot_sample_2", "f_khz = 50.0\nmalformed = 0\n")
+    write_sample(tmp_path, "ss_cold_sample_1", "f_khz = 28.0\n")
+    write_sample(tmp_path, "ff_hot_sample_10", "f_khz = 48.0\n")
+    write_sample(tmp_path, "ff_hot", "f_khz = 49.0\n")
+    assert tempco.samples(tmp_path, "f_khz") == {"ff_hot": [50.0, 48.0], "ss_cold": [28.0]}
+
+
+def test_garbled_samples_fail(tmp_path):
+    with pytest.raises(tempco.CardError):
+        tempco.samples(tmp_path / "none", "f_khz")
+    with pytest.raises(tempco.CardError, match="no sample folders"):
+        tempco.samples(tmp_path, "f_khz")
+    write_sample(tmp_path, "ss_cold_sample_1", "f_khz = fast\n")
+    with pytest.raises(tempco.CardError):
+        tempco.samples(tmp_path, "f_khz")
+    (tmp_path / "ss_cold_sample_1" / "post.log").write_text("malformed = 0\n")
+    with pytest.raises(tempco.CardError):
+        tempco.samples(tmp_path, "f_khz")
+    with pytest.raises(tempco.CardError):
+        tempco.window([30.0])

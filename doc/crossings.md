@@ -41,7 +41,7 @@ Every block works at every crossing, and no power-up case gives a false or malfo
 - VTH follows the resistor corner alone, 255.7 mV with the resistors low and 345.8 mV with them high, whatever the process and supply.
 - The comparator fires 4.3 to 4.6 mV below VTH at 2 nA and 15 to 16 mV above it at 200 nA, as at the three corners.
 - The steady SPIKE width of the extracted channel lies between 0.162 us (ss, 1.62 V, capacitors low) and 0.219 us (ff, 1.98 V, capacitors high), inside 0.15 to 0.25 us. With the first drawn sizing (discharge units of 0.63/8) the first of these read 0.146 us, so the units were trimmed to 0.58/8, which also moved the three corners of the rows (see the design notes).
-- The first spikes after a fast ramp at 200 nA are wider, up to 0.362 us at ff, 1.98 V with capacitors high, because the bias is still settling. This is the case that keeps powerup_width_max pending at tt and ff_hot.
+- The first spikes after a fast ramp at 200 nA are wider, up to 0.362 us at ff, 1.98 V with capacitors high, because the bias is still settling. That was the case of powerup_width_max. The comparator's bias hold-off has since removed it at the three corners of the rows (widest 0.209 to 0.225 us), but the crossings were not rerun after it.
 - The refractory bench reads t_ref on the schematic (0.097 to 0.140 us), which lacks the wiring of the timing node. Those figures show the spread over the crossings, not the product's t_ref.
 
 The comparator bench at the crossings ran before the discharge units were trimmed. Its figures above do not depend on them and its t_dead is not given. No row of signoff/lif.toml holds a crossing. After the trim no block misses a row there, and the wide first spikes are the case that already stands pending at the corners of the rows.

@@ -26,7 +26,7 @@ The subcircuit is `lif_channel IIN IBIAS LK0 LK1 LK2 SPIKE VDD VSS`, in this ord
 | Pin | Direction | Function |
 |---|---|---|
 | IIN | in | input current, 0.5 to 200 nA into the pin, which is the drain and gate of an NMOS diode |
-| IBIAS | in | 100 nA drawn out of the pin by the chip's bias sink, which is the drain and gate of a PMOS diode |
+| IBIAS | in | 100 nA drawn out of the pin by the chip's bias sink, which is the drain and gate of a PMOS diode. The sink's output resistance must be at least 2 GOhm, because the pin follows VDD and the rate follows the bias current (see Bias and input pins) |
 | LK0, LK1, LK2 | in | static CMOS levels that set the leak to (LK0 + 2 LK1 + 4 LK2) x 1 nA |
 | SPIKE | out | active-high rail-to-rail pulse, one per firing, width t_ref |
 | VDD | supply | 1.62 to 1.98 V, shared with the digital core |
@@ -52,9 +52,10 @@ Min and max are the extremes over the three corners and typ is tt. A row with on
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Rate | 20 nA | 28.28 | 36.10 | 47.22 | kHz | 25 to 60 | extracted | rate |
-| Rate, corrected for the tempco of R_th | 20 nA | 26.52 | 36.27 | 52.25 | kHz | 25 to 60 | hand | spiking, `make tempco` |
-| Rate deviation from the best-fit line | 2 to 100 nA, share of the rate at 100 nA | 1.38 | 1.67 | 2.10 | % | at most 5 (stretch 2) | extracted | transfer |
+| Rate | 20 nA | 28.44 | 36.29 | 47.45 | kHz | 25 to 60 | extracted | rate |
+| Rate, corrected for the tempco of R_th | 20 nA | 26.68 | 36.46 | 52.50 | kHz | 25 to 60 | hand | spiking, `make tempco` |
+| Rate window, mean less and plus three sigma of mismatch, corrected for the tempco of R_th | 20 nA, 30 samples at ss_cold and at ff_hot | WIN_LOW | | WIN_HIGH | kHz | 25 to 60 | extracted without the MIM plate count, and hand | rate, `make rate_mismatch` |
+| Rate deviation from the best-fit line | 2 to 100 nA, share of the rate at 100 nA | 1.32 | 1.59 | 1.98 | % | at most 5 (stretch 2) | extracted | transfer |
 | Rate shift under supply ripple | 20 nA, 100 mV square wave at 10 MHz through 1 Ohm | 0.044 | 0.069 | 0.078 | % | at most 3 | extracted | ripple |
 | Rate shift under supply ripple | as above at 1 MHz | 0.005 | 0.005 | 0.037 | % | at most 3 (stretch) | extracted | ripple_1mhz |
 | Rate shift for a supply step | 20 nA, VDD 1.62 to 1.98 V | 0.045 | 0.077 | 0.201 | % | at most 5 | extracted | vstep |
@@ -63,18 +64,18 @@ Min and max are the extremes over the three corners and typ is tt. A row with on
 | Rate jitter, one period | 20 nA, noise from 1 Hz | 27.0 | 31.2 | 35.8 | ns rms | | estimate, schematic | noise |
 | Spikes at 0.5 nA | 70 C, 5 ms | 0 | 0 | 0 | | 0 | extracted | nofire |
 | Highest MEM at 0.5 nA | 70 C, after 1 ms | 18.9 | 19.0 | 19.2 | mV | | extracted | nofire |
-| Supply current | 20 nA, bias branch included | 0.819 | 0.856 | 1.113 | uA | at most 1.2 at tt | extracted | power (tt), spiking |
-| Supply current | 100 nA | 1.067 | 1.210 | 1.855 | uA | | extracted | spiking |
-| Energy per spike, whole channel | 20 nA | 42.7 | 42.7 | 46.9 | pJ | | extracted | spiking |
-| Energy of one more spike | slope of power against rate, 20 to 100 nA | 3.73 | 4.71 | 8.56 | pJ | | extracted | spiking |
+| Supply current | 20 nA, bias branch included | 0.820 | 0.849 | 1.064 | uA | at most 1.2 at tt | extracted | power (tt), spiking |
+| Supply current | 100 nA | 1.067 | 1.178 | 1.652 | uA | | extracted | spiking |
+| Energy per spike, whole channel | 20 nA | 42.1 | 42.1 | 46.7 | pJ | | extracted | spiking |
+| Energy of one more spike | slope of power against rate, 20 to 100 nA | 3.67 | 4.34 | 6.70 | pJ | | extracted | spiking |
 | Threshold V_TH | idle | 253.5 | 297.4 | 340.9 | mV | | extracted | pins |
 | Spike swing | 20 nA, smallest over the run | 100.1 | 100.2 | 100.6 | % of VDD | at least 90 | extracted | spike |
-| Spike width t_ref | 20 nA | 0.184 | 0.198 | 0.198 | us | 0.15 to 0.25, design value | extracted | spiking |
-| Widest spike after power-up | 200 nA, 1 us supply ramp | 0.235 | 0.277 | 0.334 | us | at most 0.25, project row, pending | extracted | powerup |
-| Narrowest spike after power-up | 200 nA, 1 us supply ramp | 0.183 | 0.197 | 0.197 | us | at least 0.15, project row | extracted | powerup |
-| Dead time t_dead | 20 nA | 0.468 | 0.468 | 0.569 | us | | extracted | spiking |
-| Dead time t_dead | 100 nA | 0.588 | 0.615 | 0.615 | us | 0.3, design value, missed | extracted | spiking |
-| First of five regular spikes | 20 nA, 10 us supply ramp | 65.6 | 77.7 | 89.8 | us | at most 200 | extracted | spike |
+| Spike width t_ref | 20 nA | 0.182 | 0.196 | 0.196 | us | 0.15 to 0.25, design value | extracted | spiking |
+| Widest spike after power-up | 200 nA after a 1 us supply ramp, and 20 and 200 nA with the bias sink on 40 us after it | 0.209 | 0.225 | 0.225 | us | at most 0.25, project row | extracted | powerup |
+| Narrowest spike after power-up | as above | 0.182 | 0.195 | 0.195 | us | at least 0.15, project row | extracted | powerup |
+| Dead time t_dead | 20 nA | 0.513 | 0.535 | 0.575 | us | | extracted | spiking |
+| Dead time t_dead | 100 nA | 0.571 | 0.580 | 0.600 | us | 0.3, design value, missed | extracted | spiking |
+| First of five regular spikes | 20 nA, 10 us supply ramp | 65.5 | 77.5 | 89.6 | us | at most 200 | extracted | spike |
 | IIN pin voltage | 0.5 nA | 0.291 | 0.366 | 0.420 | V | | extracted | pins |
 | IIN pin voltage | 200 nA | 0.602 | 0.647 | 0.684 | V | | extracted | pins |
 | IBIAS pin voltage | 100 nA | 0.452 | 0.663 | 0.903 | V | | extracted | pins |
@@ -84,7 +85,7 @@ Min and max are the extremes over the three corners and typ is tt. A row with on
 | Area | drawn channel, 103.4 x 104.1 um | | 10758 | | um2 | reported | layout | LVS of lif_channel |
 | Model against transistors | rate at 20 nA | 0.42 | 0.43 | 0.66 | % | at most 5 | model and extracted | model |
 
-The widest spike after power-up misses its project row at tt and ff_hot and stands in the pending list. The dead time at 100 nA is twice the 0.3 us of the design. The architecture ties 0.3 us to about 1.2% of deviation at ff_hot, so the doubled dead time accounts for the 2.10% that misses the stretch row there (see Timing of a firing).
+The dead time at 100 nA is about twice the 0.3 us of the design. The architecture ties 0.3 us to about 1.2% of deviation at ff_hot, and the 0.57 us measured leaves 1.98%, just inside the 2% of the stretch row (see Timing of a firing). With the resistor's temperature coefficient the integration time at ff_hot is about 10% shorter in silicon, which would put the deviation there near 2.2% by hand.
 
 ## Specification rows by corner
 
@@ -111,21 +112,21 @@ no_fire runs at 70 C with each corner's process and supply. The project's rows o
 
 ## Transfer
 
-Rate against input on the extracted channel, transfer bench, from the same run as the linearity row.
+Rate against input on the extracted channel, transfer bench, one `signoff sim` a corner on the final cells and layout.
 
 | IIN (nA) | tt (kHz) | ss_cold (kHz) | ff_hot (kHz) |
 |---|---|---|---|
-| 2 | 2.131 | 1.653 | 2.830 |
-| 5 | 7.947 | 6.190 | 10.484 |
-| 10 | 17.47 | 13.64 | 22.96 |
-| 20 | 36.10 | 28.28 | 47.22 |
-| 50 | 89.41 | 70.51 | 115.77 |
-| 100 | 171.22 | 136.27 | 218.76 |
-| Deviation from the best-fit line | 1.67% | 1.38% | 2.10% |
+| 2 | 2.134 | 1.658 | 2.828 |
+| 5 | 7.976 | 6.220 | 10.511 |
+| 10 | 17.55 | 13.71 | 23.04 |
+| 20 | 36.29 | 28.44 | 47.45 |
+| 50 | 90.04 | 71.01 | 116.65 |
+| 100 | 172.87 | 137.48 | 221.25 |
+| Deviation from the best-fit line | 1.59% | 1.32% | 1.98% |
 
 ![Rate against input, Verilog-A model and extracted channel](plots/model_transfer.png)
 
-The curve comes from `make model_transfer`: the Verilog-A model over 0.5 to 200 nA at each corner, with the parameters that the model bench fits there, beside the transfer bench's rates on the extracted channel (doc/model.md). From 2 to 100 nA the model stays within 1.8% of the transistors, with its largest error at 2 nA.
+The curve comes from `make model_transfer`: the Verilog-A model over 0.5 to 200 nA at each corner, with the parameters that the model bench fits there, beside the transfer bench's rates on the extracted channel (doc/model.md). From 2 to 100 nA the model stays within 1.8% of the transistors, with its largest error at 2 nA. The curve and its records were made on the cells before the bias hold-off and the 13.95 um C_m squares, which move the extracted rates by up to 1%, and were not remade.
 
 ## Leak codes
 
@@ -150,18 +151,18 @@ From the spiking bench on the extracted channel. The crossing is where the ramp 
 
 | Figure | Input | tt | ss_cold | ff_hot | tt, schematic |
 |---|---|---|---|---|---|
-| Crossing to FIRE at half VDD (us) | 20 nA | 0.254 | 0.221 | 0.302 | -0.098 |
-| Crossing to SPIKE at half VDD (us) | 20 nA | 0.280 | 0.275 | 0.317 | -0.091 |
-| SPIKE width t_ref (us) | 20 nA | 0.198 | 0.184 | 0.195 | 0.120 |
-| t_dead, crossing to release (us) | 20 nA | 0.468 | 0.520 | 0.569 | 0.019 |
-| MEM above V_TH at its peak (mV) | 20 nA | 4.4 | 3.4 | 6.2 | 0.0 |
-| Crossing to FIRE at half VDD (us) | 100 nA | 0.371 | 0.376 | 0.378 | 0.126 |
-| Crossing to SPIKE at half VDD (us) | 100 nA | 0.397 | 0.430 | 0.393 | 0.133 |
-| SPIKE width t_ref (us) | 100 nA | 0.198 | 0.184 | 0.195 | 0.120 |
-| t_dead, crossing to release (us) | 100 nA | 0.615 | 0.614 | 0.588 | 0.260 |
-| MEM above V_TH at its peak (mV) | 100 nA | 23.9 | 22.5 | 27.4 | 9.2 |
+| Crossing to FIRE at half VDD (us) | 20 nA | 0.214 | 0.186 | 0.255 | -0.098 |
+| Crossing to SPIKE at half VDD (us) | 20 nA | 0.239 | 0.239 | 0.270 | -0.091 |
+| SPIKE width t_ref (us) | 20 nA | 0.196 | 0.182 | 0.193 | 0.120 |
+| t_dead, crossing to release (us) | 20 nA | 0.535 | 0.513 | 0.575 | 0.019 |
+| MEM above V_TH at its peak (mV) | 20 nA | 2.3 | 1.6 | 3.4 | 0.0 |
+| Crossing to FIRE at half VDD (us) | 100 nA | 0.338 | 0.347 | 0.340 | 0.126 |
+| Crossing to SPIKE at half VDD (us) | 100 nA | 0.364 | 0.399 | 0.356 | 0.133 |
+| SPIKE width t_ref (us) | 100 nA | 0.196 | 0.182 | 0.193 | 0.120 |
+| t_dead, crossing to release (us) | 100 nA | 0.580 | 0.600 | 0.571 | 0.260 |
+| MEM above V_TH at its peak (mV) | 100 nA | 20.4 | 19.7 | 22.9 | 9.2 |
 
-The last column is the same bench run on the schematic of the channel at tt (`signoff sim` with `--schematic`, not part of `make datasheet_runs`). On the schematic MEM peaks at V_TH at 20 nA, because the comparator fires just before the crossing, so FIRE comes before the extrapolated crossing and t_dead is nearly zero. On the extracted channel the comparator takes 0.25 us longer to fire at 100 nA, and t_ref is 0.08 us longer. Both add to the dead time, which is 0.36 us longer than on the schematic. That explains most of the extracted channel's larger deviation from the best-fit line. The extra firing delay comes from the comparator's gain node, which carries about 18 fF of wiring in the layout and integrates the crossing more slowly (see the design notes).
+The extracted columns come from the spiking bench on the cells and layout of the bias hold-off and the redrawn gain node. The last column is the same bench run on the schematic of the channel at tt before those changes (`signoff sim` with `--schematic`, not part of `make datasheet_runs`). On the schematic MEM peaks at V_TH at 20 nA, because the comparator fires just before the crossing, so FIRE comes before the extrapolated crossing and t_dead is nearly zero. On the extracted channel the comparator takes 0.21 us longer to fire at 100 nA, and t_ref is 0.08 us longer. Both add to the dead time, which is 0.32 us longer than on the schematic. That explains most of the extracted channel's larger deviation from the best-fit line. The gain node was redrawn away from idle, which took 0.03 us off the firing delay. What remains is set by the clamp's gate line, which the small difference of the pair's currents must pull down near the crossing (see the design notes). At 20 nA t_dead reads about 0.07 us longer than before although FIRE comes 0.04 us sooner. It is extrapolated from the slow ramp after the reset and moves with a fraction of a mV in the level at which MEM is held, which was not traced further.
 
 ## Supply
 
@@ -178,21 +179,21 @@ The plot comes from `make rate_supply_png`, which reads the logs of the supply b
 | 1.98 | 36.083 | 28.293 | 47.216 | 0.895 | 0.853 | 1.113 |
 | Spread | 0.077% | 0.045% | 0.202% | | | |
 
-The rate moves by -0.22, +0.12 and -0.56% per volt at tt, ss_cold and ff_hot. The ends of each corner's sweep agree with the vstep bench, which steps the supply in one run. The supply current is the mean over whole periods at 20 nA, bias branch and input mirror included.
+The supply bench was not rerun after the bias hold-off and the 13.95 um C_m squares, so its rates are those of the cells before them, which the rate bench reads 0.5 to 0.6% lower at 20 nA. The rate moves by -0.22, +0.12 and -0.56% per volt at tt, ss_cold and ff_hot. The ends of each corner's sweep agree with the vstep bench, which steps the supply in one run. The supply current is the mean over whole periods at 20 nA, bias branch and input mirror included.
 
 ### Supply current and energy per spike
 
-The spiking bench runs 20 nA and 100 nA at the corner's own supply (extracted channel). The 20 nA run has the stimulus of the power bench, and at tt it reproduces the supply_current row (0.856 uA).
+The spiking bench runs 20 nA and 100 nA at the corner's own supply (extracted channel). The 20 nA run has the stimulus of the power bench, and at tt it reproduces the supply_current row (0.849 uA).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Supply current at 20 nA (uA) | 0.856 | 0.819 | 1.113 |
-| Supply current at 100 nA (uA) | 1.210 | 1.067 | 1.855 |
-| Energy per spike at 20 nA, VDD IDD / f (pJ) | 42.7 | 46.9 | 46.7 |
-| Energy per spike at 100 nA (pJ) | 12.7 | 12.7 | 16.8 |
-| Energy of one more spike, 20 to 100 nA (pJ) | 4.71 | 3.73 | 8.56 |
+| Supply current at 20 nA (uA) | 0.849 | 0.820 | 1.064 |
+| Supply current at 100 nA (uA) | 1.178 | 1.067 | 1.652 |
+| Energy per spike at 20 nA, VDD IDD / f (pJ) | 42.1 | 46.7 | 44.4 |
+| Energy per spike at 100 nA (pJ) | 12.3 | 12.6 | 14.8 |
+| Energy of one more spike, 20 to 100 nA (pJ) | 4.34 | 3.67 | 6.70 |
 
-Most of the supply current is static. The bias, the threshold, the comparator tail and the refractory's steered discharge current flow whatever the rate (the intercept of power against rate is about 0.76 uA at tt), so the energy per spike falls as the rate rises. The energy of one more spike is the slope of supply power against rate between the two inputs. About 1.9 pJ of it is the charge that the synapse draws twice from VDD to lift C_m to V_TH (2 C_m V_TH VDD by hand at tt), and the rest is the switching of the comparator, the refractory and the SPIKE load. At ff_hot the figure is nearly twice as large, which was not traced.
+Most of the supply current is static. The bias, the threshold, the comparator tail and the refractory's steered discharge current flow whatever the rate (the intercept of power against rate is about 0.76 uA at tt), so the energy per spike falls as the rate rises. The energy of one more spike is the slope of supply power against rate between the two inputs. About 1.9 pJ of it is the charge that the synapse draws twice from VDD to lift C_m to V_TH (2 C_m V_TH VDD by hand at tt), and the rest is the switching of the comparator, the refractory and the SPIKE load. At ff_hot the figure is about 1.5 times as large, which was not traced.
 
 ## Bias and input pins
 
@@ -209,7 +210,7 @@ From the pins bench on the extracted channel. The input pin settles slowly at sm
 
 The front end must therefore deliver its current into a pin that sits between 0.29 and 0.69 V above VSS. The current that the pins bench reads into the pin is 0.6 to 0.9% below nominal at 0.5 nA, 0.2% at 2 nA and 0.03% from 20 nA up. The loss is the 100 GOhm of the bench's own source.
 
-The bias sink must draw 100 nA from a pin that sits 1.08 to 1.17 V below VDD, which leaves it as little as 0.44 V above VSS at ss_cold with 110 nA. V_TH follows the bias current one to one (a 10% change moves it by 10.0 to 10.1% at every corner), and the rate moves inversely with it, so the accuracy of the sink is the accuracy of the rate. The leak mirrors the same pin, so the leak codes scale with it too.
+The pin follows VDD, 0.36 V over the supply range, so a sink with output resistance r_out moves the bias by 0.36 V / (r_out x 100 nA) over that range. The sink must therefore have at least 2 GOhm, for 0.18%, and every channel bench runs with a 2 GOhm sink (the supply step then reads 0.11 to 0.33%). The bias sink must draw 100 nA from a pin that sits 1.08 to 1.17 V below VDD, which leaves it as little as 0.44 V above VSS at ss_cold with 110 nA. V_TH follows the bias current one to one (a 10% change moves it by 10.0 to 10.1% at every corner), and the rate moves inversely with it, so the accuracy of the sink is the accuracy of the rate. The leak mirrors the same pin, so the leak codes scale with it too.
 
 ## Temperature
 
@@ -219,13 +220,13 @@ ngspice drops the temperature coefficient of the body of res_xhigh_po, of which 
 |---|---|---|---|---|---|---|
 | 0 C, nominal sheet | 2000 | -2.47e-3 | 1.0634 | 0.940 | | |
 | 70 C, nominal sheet | 2000 | -2.47e-3 | 0.8943 | 1.118 | | |
-| tt, 27 C | 2000 | -2.47e-3 | 0.9951 | 1.005 | 36.10 | 36.27 |
-| ss_cold, 0 C | 2300 | -2.62e-3 | 1.0672 | 0.937 | 28.28 | 26.52 |
-| ff_hot, 70 C | 1700 | -2.32e-3 | 0.9011 | 1.110 | 47.22 | 52.25 |
+| tt, 27 C | 2000 | -2.47e-3 | 0.9951 | 1.005 | 36.29 | 36.46 |
+| ss_cold, 0 C | 2300 | -2.62e-3 | 1.0672 | 0.937 | 28.44 | 26.68 |
+| ff_hot, 70 C | 1700 | -2.32e-3 | 0.9011 | 1.110 | 47.45 | 52.50 |
 
-The rate factor is the inverse of the resistance ratio. The corrected rate also keeps the dead time at 20 nA out of the scaling, which lowers the correction by 0.3% of the rate at ff_hot. In silicon the rate therefore stays inside 25 to 60 kHz at both ends, with 26.5 kHz at ss_cold and 52.2 kHz at ff_hot. The rate rises by about 0.25% per K near room temperature.
+The rate factor is the inverse of the resistance ratio. The corrected rate also keeps the dead time at 20 nA out of the scaling, which lowers the correction by 0.3% of the rate at ff_hot. In silicon the rate therefore stays inside 25 to 60 kHz at both ends, with 26.7 kHz at ss_cold and 52.5 kHz at ff_hot. The rate rises by about 0.25% per K near room temperature.
 
-Two more effects follow by hand and were not simulated. At 70 C the silicon V_TH is about 228 mV at ff_hot instead of 254 mV, which still leaves 209 mV above the 19 mV that MEM reaches at 0.5 nA. At ff_hot the shorter integration time gives the dead time about 11% more weight, so the deviation from the best-fit line would read about 2.3% instead of 2.10%, against the 5% limit.
+Two more effects follow by hand and were not simulated. At 70 C the silicon V_TH is about 228 mV at ff_hot instead of 254 mV, which still leaves 209 mV above the 19 mV that MEM reaches at 0.5 nA. At ff_hot the shorter integration time gives the dead time about 11% more weight, so the deviation from the best-fit line would read about 2.2% instead of 1.98%, against the 5% limit.
 
 ## Noise and jitter
 

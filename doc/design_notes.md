@@ -148,7 +148,23 @@ The extracted channel gave a runt of SPIKE (8 ns, 26% of VDD) 0.5 us into the 1 
 
 ## Wide spikes while the bias settles
 
-After a 1 us supply ramp at 200 nA the first spikes are wider than the later ones: 0.277 against 0.197 us at tt, and 0.334 against 0.194 us at ff_hot (power-up bench, extracted). The IBIAS line carries about 2.4 pF of PMOS gates, which a fast ramp lifts to about 0.7 V below VDD. The 100 nA sink then needs 10 to 12 us to pull it to its operating point, so IREF and the discharge units are still 20 to 45% short when the first spikes come, and VTH is only a few tens of mV because it follows ITH through R_th C_TH. The widths follow IREF and settle within about 15 us. No change inside the refractory helps, because every current of the channel comes from that line. A start-up kick on the IBIAS line or a smaller gate load on it would, and neither was tried. powerup_width_max stays pending with this figure.
+After a 1 us supply ramp at 200 nA the first spikes were wider than the later ones: 0.277 against 0.197 us at tt, and 0.334 against 0.194 us at ff_hot (power-up bench, extracted). A bias sink that turns on after the supply, as when a channel of the array is enabled, made it worse. In a scratch run of the extracted channel at ff_hot (1 us ramp, 200 nA, sink on at 60 us) FIRE rose at 68.2 us with VTH at 5 mV and the IREF line at 0.431 V against 0.534 V settled, and the first three spikes lasted 0.912, 0.342 and 0.275 us.
+
+The cause is the IBIAS line. It carries about 2.4 pF of PMOS gates. A fast ramp, or a sink that is still off, leaves it about 0.66 V below VDD, and the 100 nA sink then needs 10 to 12 us to pull it down to its operating point. The comparator fires as soon as its tail carries a few nA, while IREF, and with it the discharge of the refractory's timer, is still at 20 to 40% of its final value. No change inside the refractory helps, because every current of the channel comes from that line.
+
+We now hold the comparator off until the bias has been up for a while. A unit copy of the ICMP diode (6 nA once settled) discharges hold, a node tied to VDD by a 4 x 4 um MIM, and an NMOS on hold keeps the gain node at VSS until hold is down. The MIM carries hold up with the supply, so the hold-off is in force before any bias flows. The copy integrates the bias current, so the hold-off ends about 7 us of full ICMP after the bias starts to flow, whatever the order of supply and sink. ICMP and IREF are single units on the same gate line and rise together. A FIRE that is due meanwhile comes at the end of the hold-off, with IREF within a few % of its settled value, and starts a whole pulse. The power-up bench now also turns the sink on 40 us after a 1 us ramp, at 200 nA and at 20 nA. In the table below the figures before the hold-off come from the CI run of commit b386177 (tt and ss_cold) and from a run of the power-up bench on commit c9f7a33, with the 2 GOhm sink (ff_hot). The others come from `signoff sim signoff/lif.toml powerup` at each corner on this work's cells and layout.
+
+| Widest spike (us), power-up bench, extracted | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 us ramp, 200 nA, before the hold-off | 0.277 | 0.235 | 0.332 |
+| 1 us ramp, 200 nA, with the hold-off | 0.225 | 0.209 | 0.219 |
+| sink on at 40 us, 200 nA | 0.225 | 0.209 | 0.219 |
+| sink on at 40 us, 20 nA | 0.211 | 0.184 | 0.202 |
+| steady spikes | 0.195 | 0.182 | 0.192 |
+
+Two other places for the hold-off were tried first, on the schematic at ff_hot with the sink on at 40 us. A NOR on the refractory's FIRE input, fed by a 5 x 5 um MIM and a 0.42/16 copy of the IREF diode, gave a first spike of 0.127 us against 0.116 us steady, but the refractory has no room in its rows for a 16 um copy. A NOR on FIRE inside the comparator gave 0.137 against 0.117 us, but its three more nets in the comparator's channels pushed the rows 4.8 um down into the tracks under them. The single NMOS on the gain node needs one more net. With a 3 x 3 um MIM the first spike at ff_hot read 0.229 us (scratch run of the extracted channel, sink on at 40 us), so the MIM is 4 x 4 um.
+
+Note that once hold is down, only the off leakage of a minimum PMOS lifts it again when the bias goes away. A channel that is disabled and enabled again before hold has risen gets no hold-off. That time was not measured.
 
 ## Rows that moved by more than 2% from the schematic to the extracted channel
 
@@ -167,6 +183,28 @@ Both runs are `signoff run` of signoff/lif.toml on the same cells, once with the
 The spiking bench reads t_dead at 100 nA as 0.615 us on the extracted channel at tt, against 0.260 us for the same bench on the schematic, and 0.59 to 0.62 us at the three corners against the 0.3 us of the architecture. The time from the crossing to FIRE grows from 0.126 to 0.371 us, and MEM overshoots V_TH by 23.9 mV instead of 9.2 mV. The longer t_ref of the drawn refractory adds only 0.08 us of the difference. The doubled dead time is the likely cause of the linearity_stretch miss at ff_hot.
 
 A scratch run of the rate deck at 50 nA and tt, with the comparator's inner nets probed on the extracted and on the schematic channel, found the slow net. The gain node integrates the small surplus of the pull-up over the clamp copies, and it rises at about 1.1 mV/ns after the crossing on the extracted channel against 5 mV/ns on the schematic. At the crossing it sits at 0.105 V instead of 0.369 V, and it reaches the trip of the first inverter (0.65 V) 286 ns after the crossing instead of 56 ns. Magic gives the gain node about 18 fF of wiring, 6.5 fF of it to idle, 3.5 fF to VSS and 2.5 fF to FIRE, beside a few fF of devices. The fix is in the comparator's layout: the gain node's bus must be short and kept away from idle. It was not made in this work.
+
+## Gain node redrawn, and three attempts at a 0.3 us dead time
+
+Each attempt below was measured on the extracted channel, with the bias hold-off in place, by the 100 nA run of the spiking bench alone in a scratch configuration, at tt (and at ff_hot where given). The kept layout was measured by the spiking bench itself. The crossing to FIRE is at half VDD.
+
+| Layout and cells | Gain node wiring (fF), of it to idle | Crossing to FIRE at 100 nA (us) | t_dead at 100 nA (us) |
+|---|---|---|---|
+| as drawn before | 18, 6.5 | 0.370 | 0.615 |
+| 1: trunks in the order MEM, idle, FIRE, gain, pull_gate, XNINV1 and XNINV2 beside the trunks, the channel under the load row split | 17.5, 3.6 | 0.346 | 0.567 |
+| 2: as 1 with sixteen clamp copies and the buses sorted away from idle | 20.1, 1.8 | 0.472 (ff_hot 0.468) | 0.695 (ff_hot 0.675) |
+| 3: as 1 with the buses sorted away from idle, XNINV1 at 1.26/0.15 and XPINV1 at 0.42/1 for a lower trip | not extracted | 0.342 | 0.571 |
+| kept: the layout of 3 with the first cut's inverters | 16.8, 1.8 | KEPT_FIRE | KEPT_DEAD |
+
+Moving the gain node away from idle took out its Miller capacitance but bought only 0.024 us. The slow part is the clamp's gate line, mem_out, not the gain node. Near the crossing the clamp carries almost no current, so mem_out is a high-impedance node that the difference of the pair's currents must pull down before the copies let go of the gain node. With the pair at gm/ID 19 and 100 nA a side, that difference grows by about 0.12 nA per ns at 100 nA of input (62.5 mV/us on MEM), and mem_out carries about 30 fF (nine 0.42/0.5 gates and its wiring), so it takes about 0.2 us to fall by 0.1 V. Sixteen copies doubled that load and slowed the comparator, and a lower trip of the first inverter changed nothing, which confirms it.
+
+Two ways out remain, and neither fits. Shorter clamp and copies (0.15 um) would cut mem_out's load to a third, but their threshold mismatch would raise the clamp's share of the input offset from 2.1 to about 3.6 mV and the rate sigma from about 2.9 to 3.1%, which the rate window under mismatch cannot spare (see the datasheet). A 400 nA tail would double the rate at which the difference grows, for about 0.25 uA of supply, but needs eight more bias units on the IBIAS line, whose gate load is already what slows the start-up. Besides, t_ref is 0.18 to 0.20 us extracted, so a 0.3 us dead time needs the crossing to FIRE under about 0.08 us, which is faster than the schematic's 0.13 us. The dead time at 100 nA therefore stays above 0.3 us. Its figures after the change, and the linearity they give, are in the datasheet.
+
+## MIM plate count in the extraction, and the rate window
+
+Magic counts the metal4 over metal3 inside each MIM square's own plates as a capacitor between the plates, 71.6 fF of the 111 fF that the extraction puts on MEM, and the kit's MIM model already holds that area. `python3 -m lif.mimcap` extracts one generated square of each size, reads that count and takes it out of the extracted netlist, and `make nomim` simulates the rate bench on the result. At 20 nA the rate then reads 29.51 kHz at ss_cold and 49.68 kHz at ff_hot, against 28.44 and 47.45 kHz with the count (rate bench, final cells), so the count makes the extracted rate 3.6% and 4.5% low. The count on C_TH (110.6 fF) only slows VTH and does not move the rate.
+
+The rate window has to hold the corners, the lost temperature coefficient of R_th and mismatch at once. Before the changes of this note the review's thirty samples put the corrected mean less three sigma at ss_cold at 24.3 kHz, under the 25 kHz limit. We drew C_m as four 13.95 um squares instead of 14 um, which raises every rate by 0.65% (nominal rate bench without the count, 29.32 to 29.51 kHz at ss_cold and 49.36 to 49.68 kHz at ff_hot) and balances the two ends of the window. WINDOW_SENTENCE
 
 ## No operating point for the whole channel
 

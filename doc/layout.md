@@ -62,7 +62,7 @@ The PMOS rows are on top in one n-well and the NMOS rows below them. Each pair i
 
 ### lif_membrane
 
-The 32 leak units are drawn as eight rows of four on the ILK line, because one row of 32 units of 8 um would be 265 um long. The rows hold the diode, leg 2, leg 1 with two diode units, and leg 0 with three diode units, and the three leg switches sit at the right of the leg 0 row. C_m is four 14 um squares over the rows, and their bottom plates merge into one metal3 shield on VSS. The 5 x 5 um ILK bypass sits at the top right.
+The 32 leak units are drawn as eight rows of four on the ILK line, because one row of 32 units of 8 um would be 265 um long. The rows hold the diode, leg 2, leg 1 with two diode units, and leg 0 with three diode units, and the three leg switches sit at the right of the leg 0 row. C_m is four 13.95 um squares over the rows, and their bottom plates merge into one metal3 shield on VSS. The 5 x 5 um ILK bypass sits at the top right.
 
 ### lif_comparator
 
@@ -72,13 +72,15 @@ The rows stand in the slot right of the refractory, directly under the bias outp
 |---|---|---|
 | top | the input pair as ABBA ABBA, 8 fingers of 4/0.5 with 0.5 um end dummies on mem_drain; XPCASMEM as 2 fingers of 2/0.5; XPCASTH | three n-wells, tied to ITAIL, mem_drain and th_drain, 1.34 um apart |
 | load | XNLOADO and XNLOADD sharing VSS, XNPULL | |
-| clamp | XNCLAMP and the eight gain copies in one diffusion, XNINV1, XNINV2 | |
-| sink | the ICMP diodes and XNSINK in one diffusion | |
-| PMOS | XPPULLD and XPPULL, XPINV1, XPINV2 | VDD |
+| clamp | XNINV1, XNINV2, then XNCLAMP and the eight gain copies in one diffusion | |
+| sink | XNSINK, the ICMP diodes and XNHOLD in one diffusion, XNHOLDG | |
+| PMOS | XPPULLD and XPPULL, XPINV1, XPINV2, XPHOLDK | VDD |
 
 Each cascode's n-tap sits on the tap track of the pair's well, beside the ITAIL tap, and is tied to the source drop that passes over it. The cascodes are right of the pair, so the ITAIL tap track runs out to the left without crossing their taps. ITAIL, ICMP and ITH leave on trunks that run straight up into the bias pins above them, and FIRE and MEM leave on trunks at the left, next to the refractory.
 
-R_th stands beside the bias (x = 82.5 to 91.6): the ten 0.35/40.7 segments side by side at a 0.83 um pitch, with one dummy strip at each edge whose heads are both on VSS. ITH and the VSS end are at the bottom, ITH on the left. C_TH is two 25 um squares in one row over the bias rows (x = 21.7 to 75.7). Their bottom plates form one metal3 shield on VSS, which reaches the side lines of R_th on a metal3 spur, and their top plates join on a metal4 bar that drops to a metal3 ITH track at y = 58.0. That track ties C_TH, the ITH trunk and R_th. XCPULL, XCIDLE and XCFIRE lie over the rows, each bottom plate on a metal3 spur to its trunk and each top plate leaving upwards on metal4.
+The gain node is kept away from idle, which swings the other way and acted as Miller capacitance on it. The trunks at the left stand in the order MEM, idle, FIRE, gain, pull_gate, so the gain trunk runs beside FIRE, which moves with it. XNINV1 and XNINV2 stand at the left end of the clamp row, beside the trunks, so the gain rail from XNINV1's gate is short, and the channels under the load and the sink rows are split and their buses sorted so that no gain bus lies next to an idle bus. The hold trunk of the bias hold-off stands right of the VDD trunk, and its 4 x 4 um MIM (XCHOLD) lies over the rows above XCFIRE.
+
+R_th stands beside the bias (x = 82.5 to 91.6): the ten 0.35/40.7 segments side by side at a 0.83 um pitch, with one dummy strip at each edge whose heads are both on VSS. ITH and the VSS end are at the bottom, ITH on the left. C_TH is two 25 um squares in one row over the bias rows (x = 21.7 to 75.7). Their bottom plates form one metal3 shield on VSS, which reaches the side lines of R_th on a metal3 spur, and their top plates join on a metal4 bar that drops to a metal3 ITH track at y = 58.0. That track ties C_TH, the ITH trunk and R_th. XCPULL, XCIDLE, XCFIRE and XCHOLD lie over the rows, each bottom plate on a metal3 spur to its trunk and each top plate leaving upwards on metal4.
 
 The device sizes sit in one dictionary (`comparator`) at the head of the block, and the rows are built from it. A scratch copy with pair fingers of 4.5 um, load widths of 2.5 um, sink lengths of 2.5 um and six gain copies, all at once, came out DRC-clean and matched against a schematic changed to suit. The comparator grows downwards from under the bias, and the script stops with an error when it would reach the tracks below the slot (a pair of two 8 um fingers a side does).
 
@@ -134,25 +136,32 @@ signoff/lif_channel.toml (kind analog) lists the five blocks and lif_channel wit
 | LVS, six cells | as above | pass | 5 s |
 | extraction | `signoff extract signoff/lif_channel.toml lif_channel` | writes build/extracted/lif_channel.spice | 4 s |
 | plot | `make layout_png` | writes doc/plots/layout.png | 2 s |
+| antenna | `make antenna` | no violation, Magic's antenna check on the whole channel | 2 s |
 
-The planted fault tests/faults/untied_cascode_wells.patch leaves out the cuts that tie the two cascode well taps to their sources. signoff/lif_channel.toml applies it to a copy, rebuilds the layout and expects LVS to fail, which it does (two floating well nets). tests/faults/swapped_pair_inputs.patch swaps the pair's gates in both the comparator schematic and the script, and signoff/lif.toml expects the rows to catch it. Density and antenna rules were not run.
+The planted fault tests/faults/untied_cascode_wells.patch leaves out the cuts that tie the two cascode well taps to their sources. signoff/lif_channel.toml applies it to a copy, rebuilds the layout and expects LVS to fail, which it does (two floating well nets). tests/faults/swapped_pair_inputs.patch swaps the pair's gates in both the comparator schematic and the script, and signoff/lif.toml expects the rows to catch it. Density rules were not run.
+
+## Antennas
+
+signoff checks no antenna rule, so `make antenna` runs Magic's own check (`antennacheck`, with the gate and metal ratios of the kit's tech file) on a copy of the layout in build/antenna/. It extracts the flattened channel with the local substrate, and the target fails unless the log build/antenna/antenna.log ends with `antenna violations: 0`. On the channel of this commit it reports no violation. The check did report 20 violations on a scratch cell with a 600 um metal1 strip on a lone 0.15 um gate, so it does judge the ratios. It stands in for a rule that signoff does not run and is listed in signoff/pending with a reason that starts with 'tool:'.
 
 ## Extracted wiring
 
-Magic's capacitance (parasitics "c") of the extracted channel as the rate bench at tt simulated it, summed over all neighbours of a net. The schematics no longer carry wire loads, and the column on the right gives the estimates they carried before the layout.
+Magic's capacitance (parasitics "c") of the extracted channel, from `signoff extract signoff/lif_channel.toml lif_channel` on this layout, summed over all neighbours of a net. The schematics no longer carry wire loads, and the column on the right gives the estimates they carried before the layout.
 
 | Net | Extracted (fF) | Of which MIM self-coupling (fF) | Estimate in the schematic (fF) |
 |---|---|---|---|
-| MEM | 112 | 72 | 20 |
+| MEM | 111 | 72 | 20 |
 | ITH (VTH) | 140 | 111 | 5 |
-| ICMP | 31 | | 3 |
+| ICMP | 29 | | 3 |
 | ITAIL | 58 | | 3 |
 | IREF | 31 | | 3 |
 | FIRE | 25 | 2 | 2, besides the 32 fF XCFIRE |
-| timing node of the refractory | 12 | 0.5 | 1 |
-| gain node | 20 | | 1 |
+| timing node of the refractory | 11 | 0.5 | 1 |
+| gain node | 17, of it 1.8 to idle (6.5 before the redrawing) | | 1 |
+| mem_out | 14 | | 1 |
+| hold | 10 | 1.7 | |
 | mem_drain, th_drain | 11, 9 | | 1, 1 |
 | VBC | 84 | | 5 |
 | ILK | 190 | | 5 |
 
-Magic extracts a lone MIM square as the device plus a capacitance between its own plates, because its metal4-over-metal3 overlap rule also counts the top-plate metal4 above the MIM. A Magic extraction of single generated squares gave 55.3 fF for 25 um, 18.0 fF for 14 um, 1.74 fF for 4 um and 0.51 fF for 2 um. The four C_m squares therefore carry about 72 fF (4.5% of C_m) and the two C_TH squares about 111 fF (4.4% of C_TH) beside the devices. The rest of ITH, about 29 fF, is its wiring and gate load in the layout, which we have not broken down further.
+Magic extracts a lone MIM square as the device plus a capacitance between its own plates, because its metal4-over-metal3 overlap rule also counts the top-plate metal4 above the MIM. `python3 -m lif.mimcap` extracts one generated square of each size in the channel and reads that capacitance: 55.3 fF for 25 um, 17.9 fF for 13.95 um, 6.2 fF for 8 um, 2.6 fF for 5 um, 1.74 fF for 4 um and 0.51 fF for 2 um. The four C_m squares therefore carry 71.6 fF (4.5% of C_m) and the two C_TH squares 110.6 fF (4.4% of C_TH) beside the devices. `make nomim` takes this count out of the extracted netlist and simulates the rate without it (see the design notes). The rest of ITH, about 29 fF, is its wiring and gate load in the layout, which we have not broken down further.

@@ -39,6 +39,10 @@ Three things keep FIRE low until the first stage decides.
 - With both inputs near VSS the pair runs in triode under its cascodes, and the VTH-side cascode is half as wide, so the MEM side wins and the stage reads idle.
 - While VDD is below the thresholds no device conducts. Small MIMs tie idle and the pull-up gate line to VDD and FIRE to VSS, so these nodes start in their idle state. Without them FIRE followed VDD up to 0.6 V through the PMOS gates of the refractory input.
 
+### Bias hold-off
+
+A fast supply ramp, or a bias sink that turns on after the supply, leaves the IBIAS line 10 to 12 us short of its operating point, and the refractory's timer, which runs on IREF, then gives spikes up to 0.9 us wide. The comparator therefore holds the gain node at VSS until the bias has been up for a while. A unit copy of the ICMP diode (XNHOLD, 6 nA once settled) discharges hold from VDD, where a 4 x 4 um MIM (XCHOLD, 32 fF) to VDD puts it at power-up, and XNHOLDG, a clamp-sized NMOS on hold, pulls the gain node down until hold has fallen to about 0.5 V. That takes about 7 us of full ICMP. ICMP and IREF are single units on the same gate line, so by then IREF is within a few % of its value and the first spike has its normal width. Once hold is down XNHOLDG is off and the gain node carries only its drain. A minimum PMOS that is off (XPHOLDK) leaks hold back up after the bias is gone.
+
 The supply immunity of the channel is kept. Every current source in the block is a mirror output on the rail and gate line of its own diode, and the only bypass ties the PMOS gate line to VDD.
 
 ## Results
@@ -104,11 +108,11 @@ The block draws ITH (100 nA), ITAIL (200 nA) and ICMP (25 nA) continuously, plus
 
 ## Known limits
 
-- With no bias current at ff_hot the bias line still charges through its diode for many us after the ramp, and the tail carries about 4 nA while ITH, which sits behind VBC, stays off. VTH is then near 0 V, MEM floats to about 13 mV, and the comparator fires 25 us after a 1 us ramp and stays high. It does not happen at tt or ss_cold. See the design notes.
+- With no bias current at ff_hot the bias line still charges through its diode for many us after the ramp, and the tail carries about 4 nA while ITH, which sits behind VBC, stays off. VTH is then near 0 V, MEM floats to about 13 mV, and the comparator fires 25 us after a 1 us ramp and stays high. It does not happen at tt or ss_cold. See the design notes. Since the bias hold-off, hold stays at VDD while no bias flows and holds the gain node at VSS, but FIRE itself was not probed in a run with the sink off after that change.
 - In 100 us and 1 ms ramps at ff_hot FIRE reaches 0.27 V while VDD is near 0.3 V. Above 0.6 V of supply it stays below 0.06 V.
 
 ## What was run and what was not
 
 - Run: both block benches at tt, ss_cold and ff_hot on the final schematic. In scratch runs of the channel with 1 ns largest step, ramps of 1 us and 10 us (60 to 70 us long), 100 us and 1 ms, with 0.5 nA of input, with and without the bias current, at the three corners. With 0.5 nA and the bias current FIRE had no edge and stayed below 0.05 V once VDD was above 0.6 V. With 20 nA (10 us ramp) the first FIRE edge came 0.6 to 1.3 mV below VTH, inside the static offset, and with 200 nA (1 us and 10 us ramps) it came with MEM more than 100 mV above a VTH that was still rising.
 - Run later: both block benches again on the final cells at the three corners (the tables above), and the comparator bench at the crossings of the ranges (see the crossings note).
-- Not run: a Monte-Carlo run of the final block.
+- Not run: a Monte-Carlo run of the final block. The block benches were not rerun after the bias hold-off and the redrawn gain node, so the tables above are those of the block before them. The hold-off does not act once the bias has settled, and the block benches simulate the schematic, which the redrawing does not change.

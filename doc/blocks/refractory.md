@@ -102,7 +102,7 @@ Entries are events and malformed events. At 200 nA the narrowest and widest spik
 | 200 nA, ramp 1 us | 12, 0; 0.197, 0.277 | 9, 0; 0.183, 0.235 | 14, 0; 0.194, 0.334 |
 | 200 nA, ramp 10 us | 13, 0; 0.197, 0.274 | 11, 0; 0.183, 0.235 | 17, 0; 0.194, 0.302 |
 
-No case gives a false or malformed event. At 200 nA the first spikes come while the bias is still settling, and their width follows IREF at that moment. After a fast ramp the IBIAS line, with about 2.4 pF of PMOS gates, starts about 0.7 V below VDD and the 100 nA sink needs 10 to 12 us to pull it to its operating point. The first spike after a 1 us ramp is then 0.277 us wide at tt and 0.334 us at ff_hot, against 0.197 and 0.194 us once settled, and the widths settle within about 15 us. This misses the 0.25 us of the window at tt and ff_hot and stands in signoff/pending (powerup_width_max). The cure lies in the bias start-up, not in the refractory.
+No case gives a false or malformed event. The table is that of the block before the bias hold-off in the comparator. At 200 nA the first spikes then came while the bias was still settling, and their width followed IREF at that moment. After a fast ramp the IBIAS line, with about 2.4 pF of PMOS gates, starts about 0.7 V below VDD and the 100 nA sink needs 10 to 12 us to pull it to its operating point. The first spike after a 1 us ramp was 0.277 us wide at tt and 0.334 us at ff_hot, against 0.197 and 0.194 us once settled. The comparator now holds FIRE off until the bias has been up for about 7 us of full ICMP (see the comparator note), and the power-up bench of the rows reads at most 0.225 us (see Channel benches). This bench (powerup_ramps) was not rerun after that change.
 
 ### Channel benches
 
@@ -116,7 +116,8 @@ From the CI run of `signoff run signoff/lif.toml` on the extracted channel (comm
 | spike, rate, nofire | malformed | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 | nofire, 70 C | spikes | 0 | 0 | 0 |
 | powerup | malformed, false events | 0, 0 | 0, 0 | 0, 0 |
-| powerup | narrowest, widest (us) | 0.197, 0.277 | 0.183, 0.235 | 0.194, 0.334 |
+| powerup | narrowest, widest (us) | 0.195, 0.225 | 0.182, 0.209 | 0.192, 0.219 |
+| powerup | widest with the sink on at 40 us, 200 nA and 20 nA (us) | 0.225, 0.211 | 0.209, 0.184 | 0.219, 0.202 |
 | power | idd_ua | 0.856 | not run | not run |
 
 ### Time step
