@@ -164,6 +164,8 @@ We now hold the comparator off until the bias has been up for a while. A unit co
 
 Two other places for the hold-off were tried first, on the schematic at ff_hot with the sink on at 40 us. A NOR on the refractory's FIRE input, fed by a 5 x 5 um MIM and a 0.42/16 copy of the IREF diode, gave a first spike of 0.127 us against 0.116 us steady, but the refractory has no room in its rows for a 16 um copy. A NOR on FIRE inside the comparator gave 0.137 against 0.117 us, but its three more nets in the comparator's channels pushed the rows 4.8 um down into the tracks under them. The single NMOS on the gain node needs one more net. With a 3 x 3 um MIM the first spike at ff_hot read 0.229 us (scratch run of the extracted channel, sink on at 40 us), so the MIM is 4 x 4 um.
 
+With the hold-off and the redrawn gain node the ripple row at tt reads 0.176% against 0.069% before (ripple bench, 10 MHz), still far under 3%. hold is tied to VDD and follows each edge of the square wave, but its NMOS stays far below threshold, and the move was not traced further.
+
 Note that once hold is down, only the off leakage of a minimum PMOS lifts it again when the bias goes away. A channel that is disabled and enabled again before hold has risen gets no hold-off. That time was not measured.
 
 ## Rows that moved by more than 2% from the schematic to the extracted channel
@@ -182,7 +184,7 @@ Both runs are `signoff run` of signoff/lif.toml on the same cells, once with the
 
 The spiking bench reads t_dead at 100 nA as 0.615 us on the extracted channel at tt, against 0.260 us for the same bench on the schematic, and 0.59 to 0.62 us at the three corners against the 0.3 us of the architecture. The time from the crossing to FIRE grows from 0.126 to 0.371 us, and MEM overshoots V_TH by 23.9 mV instead of 9.2 mV. The longer t_ref of the drawn refractory adds only 0.08 us of the difference. The doubled dead time is the likely cause of the linearity_stretch miss at ff_hot.
 
-A scratch run of the rate deck at 50 nA and tt, with the comparator's inner nets probed on the extracted and on the schematic channel, found the slow net. The gain node integrates the small surplus of the pull-up over the clamp copies, and it rises at about 1.1 mV/ns after the crossing on the extracted channel against 5 mV/ns on the schematic. At the crossing it sits at 0.105 V instead of 0.369 V, and it reaches the trip of the first inverter (0.65 V) 286 ns after the crossing instead of 56 ns. Magic gives the gain node about 18 fF of wiring, 6.5 fF of it to idle, 3.5 fF to VSS and 2.5 fF to FIRE, beside a few fF of devices. The fix is in the comparator's layout: the gain node's bus must be short and kept away from idle. It was not made in this work.
+A scratch run of the rate deck at 50 nA and tt, with the comparator's inner nets probed on the extracted and on the schematic channel, found the slow net. The gain node integrates the small surplus of the pull-up over the clamp copies, and it rises at about 1.1 mV/ns after the crossing on the extracted channel against 5 mV/ns on the schematic. At the crossing it sits at 0.105 V instead of 0.369 V, and it reaches the trip of the first inverter (0.65 V) 286 ns after the crossing instead of 56 ns. Magic gives the gain node about 18 fF of wiring, 6.5 fF of it to idle, 3.5 fF to VSS and 2.5 fF to FIRE, beside a few fF of devices. The gain node's bus was later shortened and moved away from idle, which took only 0.03 us off (see the next note).
 
 ## Gain node redrawn, and three attempts at a 0.3 us dead time
 
@@ -194,7 +196,7 @@ Each attempt below was measured on the extracted channel, with the bias hold-off
 | 1: trunks in the order MEM, idle, FIRE, gain, pull_gate, XNINV1 and XNINV2 beside the trunks, the channel under the load row split | 17.5, 3.6 | 0.346 | 0.567 |
 | 2: as 1 with sixteen clamp copies and the buses sorted away from idle | 20.1, 1.8 | 0.472 (ff_hot 0.468) | 0.695 (ff_hot 0.675) |
 | 3: as 1 with the buses sorted away from idle, XNINV1 at 1.26/0.15 and XPINV1 at 0.42/1 for a lower trip | not extracted | 0.342 | 0.571 |
-| kept: the layout of 3 with the first cut's inverters | 16.8, 1.8 | KEPT_FIRE | KEPT_DEAD |
+| kept: the layout of 3 with the first cut's inverters | 16.8, 1.8 | 0.338 (ss_cold 0.347, ff_hot 0.341) | 0.577 (ss_cold 0.587, ff_hot 0.548) |
 
 Moving the gain node away from idle took out its Miller capacitance but bought only 0.024 us. The slow part is the clamp's gate line, mem_out, not the gain node. Near the crossing the clamp carries almost no current, so mem_out is a high-impedance node that the difference of the pair's currents must pull down before the copies let go of the gain node. With the pair at gm/ID 19 and 100 nA a side, that difference grows by about 0.12 nA per ns at 100 nA of input (62.5 mV/us on MEM), and mem_out carries about 30 fF (nine 0.42/0.5 gates and its wiring), so it takes about 0.2 us to fall by 0.1 V. Sixteen copies doubled that load and slowed the comparator, and a lower trip of the first inverter changed nothing, which confirms it.
 
@@ -202,9 +204,11 @@ Two ways out remain, and neither fits. Shorter clamp and copies (0.15 um) would 
 
 ## MIM plate count in the extraction, and the rate window
 
-Magic counts the metal4 over metal3 inside each MIM square's own plates as a capacitor between the plates, 71.6 fF of the 111 fF that the extraction puts on MEM, and the kit's MIM model already holds that area. `python3 -m lif.mimcap` extracts one generated square of each size, reads that count and takes it out of the extracted netlist, and `make nomim` simulates the rate bench on the result. At 20 nA the rate then reads 29.51 kHz at ss_cold and 49.68 kHz at ff_hot, against 28.44 and 47.45 kHz with the count (rate bench, final cells), so the count makes the extracted rate 3.6% and 4.5% low. The count on C_TH (110.6 fF) only slows VTH and does not move the rate.
+Magic counts the metal4 over metal3 inside each MIM square's own plates as a capacitor between the plates, 72.3 fF of the 112 fF that the extraction puts on MEM, which we take as an artefact, since the plates are the device that the kit's MIM model describes. `python3 -m lif.mimcap` extracts one generated square of each size, reads that count and takes it out of the extracted netlist, and `make nomim` simulates the rate bench on the result. At 20 nA the rate then reads 29.20 kHz at ss_cold and 49.16 kHz at ff_hot, against 28.14 and 46.95 kHz with the count (rate bench, final cells), so the count makes the extracted rate 3.6% and 4.5% low. The count on C_TH (110.6 fF) only slows VTH and does not move the rate.
 
-The rate window has to hold the corners, the lost temperature coefficient of R_th and mismatch at once. Before the changes of this note the review's thirty samples put the corrected mean less three sigma at ss_cold at 24.3 kHz, under the 25 kHz limit. We drew C_m as four 13.95 um squares instead of 14 um, which raises every rate by 0.65% (nominal rate bench without the count, 29.32 to 29.51 kHz at ss_cold and 49.36 to 49.68 kHz at ff_hot) and balances the two ends of the window. WINDOW_SENTENCE
+The rate window has to hold the corners, the lost temperature coefficient of R_th and mismatch at once. The review's thirty samples put the corrected mean less three sigma at ss_cold at 24.3 kHz, with the count. Without it, and with the sigma of the review (2.99% and 2.76%), the estimate was about 25.0 kHz at ss_cold and 59.3 kHz at ff_hot, so we drew C_m as 13.95 um squares instead of 14 um (rates 0.65% higher). Thirty samples on those cells without the count (`make rate_mismatch` on the nomim configuration) then read sigma 2.51% and 2.53% and a corrected window of 25.78 to 59.50 kHz, which leaned the other way, so C_m went to 14.03 um (rates 1.1% lower). Thirty samples on the final cells read sigma 2.89% and 2.75% and a window of 24.94 to 58.69 kHz, 0.2% under 25 kHz at ss_cold. The two draws differ because the netlists differ, and their sigmas differ by about the 13% that thirty samples leave uncertain.
+
+The ends of the window span a ratio of 2.31 to 2.35 in the two runs, against 2.4 allowed, so no choice of C_m or R_th leaves more than about 1% at each end, which is the sampling error of the bounds. Both runs together put the window at about 25.2 to 58.9 kHz on the final cells, and the first drawing's 14 um would have centred it best. The mean less three sigma at ss_cold therefore stays within the sampling error of 25 kHz whatever the centring. A bias sink referenced to a res_xhigh_po resistor takes the resistor's spread and tempco out of the window (refsink bench, datasheet), and a larger synapse or ITH area would lower the sigma. Neither was done here.
 
 ## No operating point for the whole channel
 

@@ -31,7 +31,7 @@ Sizes are the bounding boxes of the block cells in build/layout, read in Magic. 
 | lif_bias | 80.6 x 45.5 | 3666 | eleven rows of 0.42/17 PMOS units, the VBC sink row, the cascode row, VBP bypass MIM |
 | lif_synapse | 100.4 x 20.9 | 2100 | two PMOS rows with their cascodes, two NMOS rows with the self-cascode tops |
 | lif_membrane | 48.5 x 30.2 | 1462 | eight rows of leak units with the leg switches, C_m over them, ILK bypass MIM |
-| lif_comparator | 77.0 x 74.1 | 5706 | rows of 22.3 x 28.1 um in the slot, R_th beside the bias, C_TH over the bias rows |
+| lif_comparator | 78.3 x 76.0 | 5967 | rows of 23.7 x 29.0 um in the slot, R_th beside the bias, C_TH over the bias rows |
 | lif_refractory | 23.1 x 37.1 | 855 | three rows of the IREF mirror, the timer row, one PMOS row, the logic row, the timing and tie MIMs |
 | lif_channel | 103.4 x 104.1 | 10758 | the five blocks, the supply rails and the wiring between the blocks |
 
@@ -62,7 +62,7 @@ The PMOS rows are on top in one n-well and the NMOS rows below them. Each pair i
 
 ### lif_membrane
 
-The 32 leak units are drawn as eight rows of four on the ILK line, because one row of 32 units of 8 um would be 265 um long. The rows hold the diode, leg 2, leg 1 with two diode units, and leg 0 with three diode units, and the three leg switches sit at the right of the leg 0 row. C_m is four 13.95 um squares over the rows, and their bottom plates merge into one metal3 shield on VSS. The 5 x 5 um ILK bypass sits at the top right.
+The 32 leak units are drawn as eight rows of four on the ILK line, because one row of 32 units of 8 um would be 265 um long. The rows hold the diode, leg 2, leg 1 with two diode units, and leg 0 with three diode units, and the three leg switches sit at the right of the leg 0 row. C_m is four 14.03 um squares over the rows, and their bottom plates merge into one metal3 shield on VSS. The 5 x 5 um ILK bypass sits at the top right.
 
 ### lif_comparator
 
@@ -98,7 +98,7 @@ Coordinates are in um in lif_channel, with the origin at the lower left of the b
 | lif_membrane | 0.5 to 49.0 | 25.4 to 55.6 |
 | lif_bias | 0.5 to 81.1 | 58.6 to 104.1 |
 | lif_refractory | 50.4 to 73.5 | 21.0 to 58.1 |
-| lif_comparator rows | 76.3 to 98.6 | 28.7 to 56.8 |
+| lif_comparator rows | 76.3 to 100.0 | 27.8 to 56.8 |
 | R_th | 82.5 to 91.6 | 58.9 to 103.7 |
 | C_TH | 21.7 to 75.7 | 60.9 to 86.3 |
 
@@ -150,7 +150,7 @@ Magic's capacitance (parasitics "c") of the extracted channel, from `signoff ext
 
 | Net | Extracted (fF) | Of which MIM self-coupling (fF) | Estimate in the schematic (fF) |
 |---|---|---|---|
-| MEM | 111 | 72 | 20 |
+| MEM | 112 | 72 | 20 |
 | ITH (VTH) | 140 | 111 | 5 |
 | ICMP | 29 | | 3 |
 | ITAIL | 58 | | 3 |
@@ -164,4 +164,4 @@ Magic's capacitance (parasitics "c") of the extracted channel, from `signoff ext
 | VBC | 84 | | 5 |
 | ILK | 190 | | 5 |
 
-Magic extracts a lone MIM square as the device plus a capacitance between its own plates, because its metal4-over-metal3 overlap rule also counts the top-plate metal4 above the MIM. `python3 -m lif.mimcap` extracts one generated square of each size in the channel and reads that capacitance: 55.3 fF for 25 um, 17.9 fF for 13.95 um, 6.2 fF for 8 um, 2.6 fF for 5 um, 1.74 fF for 4 um and 0.51 fF for 2 um. The four C_m squares therefore carry 71.6 fF (4.5% of C_m) and the two C_TH squares 110.6 fF (4.4% of C_TH) beside the devices. `make nomim` takes this count out of the extracted netlist and simulates the rate without it (see the design notes). The rest of ITH, about 29 fF, is its wiring and gate load in the layout, which we have not broken down further.
+Magic extracts a lone MIM square as the device plus a capacitance between its own plates, because its metal4-over-metal3 overlap rule also counts the top-plate metal4 above the MIM. `python3 -m lif.mimcap` extracts one generated square of each size in the channel and reads that capacitance: 55.3 fF for 25 um, 18.1 fF for 14.03 um, 6.2 fF for 8 um, 2.6 fF for 5 um, 1.74 fF for 4 um and 0.51 fF for 2 um. The four C_m squares therefore carry 72.3 fF (4.5% of C_m) and the two C_TH squares 110.6 fF (4.4% of C_TH) beside the devices. `make nomim` takes this count out of the extracted netlist and simulates the rate without it (see the design notes). The rest of ITH, about 29 fF, is its wiring and gate load in the layout, which we have not broken down further.

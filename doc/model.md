@@ -92,7 +92,7 @@ The bench took 2 min 34 s of CPU at tt (user and system time of one `signoff sim
 
 ## Transfer and onsets
 
-`make model_transfer` runs the model bench and the transfer bench at each corner, then sweeps the model from 0.5 to 200 nA at leak code 1 and finds the onset of each code. The model runs take model/sweep.sp, which is the fixture of the channel benches with the leak pins set by the code and 22 fF in place of the kit's inverter, so that the kit's models are not loaded into every run. The records are doc/model_transfer.csv and doc/model_onsets.csv, written by that target on commit ed7c3c6.
+`make model_transfer` runs the model bench and the transfer bench at each corner, then sweeps the model from 0.5 to 200 nA at leak code 1 and finds the onset of each code. The model runs take model/sweep.sp, which is the fixture of the channel benches with the leak pins set by the code and 22 fF in place of the kit's inverter, so that the kit's models are not loaded into every run. The records are doc/model_transfer.csv and doc/model_onsets.csv, written by that target on commit ed7c3c6. They precede the comparator's bias hold-off, its redrawn gain node and the 14.03 um C_m squares, which move the extracted rates by up to about 1%, and were not remade after those changes. The model bench itself was rerun on the new cells (see the datasheet).
 
 ![Model transfer and onsets](plots/model_transfer.png)
 

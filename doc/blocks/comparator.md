@@ -104,7 +104,7 @@ The clamp and the gain-node mirrors reach the input only through the small surpl
 
 ## Supply current
 
-The block draws ITH (100 nA), ITAIL (200 nA) and ICMP (25 nA) continuously, plus the pull-up branch, which copies the VTH-side current twice. That current grows exponentially as MEM nears VTH. By hand (the tail current times nU_T/VTH, twice) it averages about 45 nA over a period, which roughly accounts for the rise below. The power bench at tt reads 0.856 uA on the extracted channel (full signoff run), of which 138 nA is the refractory's steered discharge current, against 0.565 uA with the first cut.
+The block draws ITH (100 nA), ITAIL (200 nA) and ICMP (25 nA) continuously, plus the pull-up branch, which copies the VTH-side current twice. That current grows exponentially as MEM nears VTH. By hand (the tail current times nU_T/VTH, twice) it averages about 45 nA over a period, which roughly accounts for the rise below. The power bench at tt reads 0.848 uA on the extracted channel with the bias hold-off (0.856 uA before it, full signoff run), of which 138 nA is the refractory's steered discharge current, against 0.565 uA with the first cut. The hold-off draws no current once hold is down.
 
 ## Known limits
 

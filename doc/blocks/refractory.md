@@ -106,19 +106,19 @@ No case gives a false or malformed event. The table is that of the block before 
 
 ### Channel benches
 
-From the CI run of `signoff run signoff/lif.toml` on the extracted channel (commit b386177):
+From one `signoff sim signoff/lif.toml BENCH --corner CORNER` run of each bench on the extracted channel with the comparator's bias hold-off and the 14.03 um C_m squares:
 
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | spike | swing_pct | 100.2 | 100.6 | 100.1 |
-| spike | first regular spike (us) | 77.7 | 89.8 | 65.6 |
-| rate | f_khz at 20 nA | 36.10 | 28.28 | 47.22 |
+| spike | first regular spike (us) | 77.8 | 90.0 | 65.7 |
+| rate | f_khz at 20 nA | 35.91 | 28.14 | 46.95 |
 | spike, rate, nofire | malformed | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 | nofire, 70 C | spikes | 0 | 0 | 0 |
 | powerup | malformed, false events | 0, 0 | 0, 0 | 0, 0 |
 | powerup | narrowest, widest (us) | 0.195, 0.225 | 0.182, 0.209 | 0.192, 0.219 |
 | powerup | widest with the sink on at 40 us, 200 nA and 20 nA (us) | 0.225, 0.211 | 0.209, 0.184 | 0.219, 0.202 |
-| power | idd_ua | 0.856 | not run | not run |
+| power | idd_ua | 0.848 | not run | not run |
 
 ### Time step
 
