@@ -5,7 +5,8 @@ The plan of the channel was read against its requirements before any block was d
 working concrete cases through it at the worst corner. Each finding below names its failing case,
 the fix taken into the plan and the test or run that covers it. A second reading of the plan added
 the two cases S1 and S2. The first cut was then reviewed against its netlists and one rerun of the
-spike bench, which gave findings 10 to 20.
+spike bench, which gave findings 10 to 20. A reading of the datasheet against its own Temperature
+section gave D1.
 
 .. list-table::
    :header-rows: 1
@@ -178,3 +179,9 @@ spike bench, which gave findings 10 to 20.
        capacitors.
      - Rows ``ripple_10mhz`` and ``ripple_1mhz``, whose benches print the delivered input and bias
        currents of the clean and rippled runs.
+   * - D1
+     - Documents called linearity_stretch met at ff_hot on the simulated 1.96%, which leaves out the
+       temperature coefficient of R_th.
+     - minor
+     - With it the deviation is about 2.2% by hand; the documents call the row missed there.
+     - Datasheet, Temperature.

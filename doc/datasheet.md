@@ -85,7 +85,7 @@ Min and max are the extremes over the three corners and typ is tt. A row with on
 | Area | drawn channel, 103.4 x 104.1 um | | 10758 | | um2 | reported | layout | LVS of lif_channel |
 | Model against transistors | rate at 20 nA | 0.17 | 0.18 | 0.35 | % | at most 5 | model and extracted | model |
 
-The dead time at 100 nA is about twice the 0.3 us of the design. The architecture ties 0.3 us to about 1.2% of deviation at ff_hot, and the 0.55 us measured there leaves 1.96%, just inside the 2% of the stretch row (see Timing of a firing). With the resistor's temperature coefficient the integration time at ff_hot is about 10% shorter in silicon, which would put the deviation there near 2.2% by hand. The rate window under mismatch, with the same correction, misses 25 kHz at ss_cold by 0.2% (see Rate window under mismatch).
+The dead time at 100 nA is about twice the 0.3 us of the design. The architecture ties 0.3 us to about 1.2% of deviation at ff_hot, and the 0.55 us measured there leaves 1.96% in simulation (see Timing of a firing). With the temperature coefficient of R_th the integration time at ff_hot is about 10% shorter in silicon, which puts the deviation there at about 2.2% by hand (see Temperature) and misses the 2% of the stretch row. The rate window under mismatch, with the same correction, misses 25 kHz at ss_cold by 0.2% (see Rate window under mismatch).
 
 ## Specification rows by corner
 
@@ -97,7 +97,7 @@ From one `signoff sim signoff/lif.toml BENCH --corner CORNER` run of each bench 
 | startup: first of five regular spikes (us) | at most 200 | 77.80 | 89.97 | 65.69 | spike |
 | rate_20n (kHz) | 25 to 60 | 35.91 | 28.14 | 46.95 | rate |
 | linearity (%) | at most 5 | 1.575 | 1.309 | 1.964 | transfer |
-| linearity_stretch (%) | at most 2, stretch | met | met | met | transfer |
+| linearity_stretch (%) | at most 2, stretch | met | met | missed with the tempco of R_th (about 2.2%, hand) | transfer |
 | ripple_10mhz (%) | at most 3 | 0.176 | 0.021 | 0.044 | ripple |
 | ripple_1mhz (%) | at most 3, stretch | 0.061 | 0.015 | 0.052 | ripple_1mhz |
 | supply_step (%) | at most 5 | 0.215 | 0.105 | 0.324 | vstep |
@@ -226,7 +226,7 @@ ngspice drops the temperature coefficient of the body of res_xhigh_po, of which 
 
 The rate factor is the inverse of the resistance ratio. The corrected rate also keeps the dead time at 20 nA out of the scaling, which lowers the correction by 0.3% of the rate at ff_hot. Without mismatch the rate in silicon therefore stays inside 25 to 60 kHz at both ends, with 26.4 kHz at ss_cold and 52.0 kHz at ff_hot. The rate rises by about 0.25% per K near room temperature.
 
-Two more effects follow by hand and were not simulated. At 70 C the silicon V_TH is about 228 mV at ff_hot instead of 254 mV, which still leaves 209 mV above the 19 mV that MEM reaches at 0.5 nA. At ff_hot the shorter integration time gives the dead time about 11% more weight, so the deviation from the best-fit line would read about 2.2% instead of 1.96%, against the 5% limit.
+Two more effects follow by hand and were not simulated. At 70 C the silicon V_TH is about 228 mV at ff_hot instead of 254 mV, which still leaves 209 mV above the 19 mV that MEM reaches at 0.5 nA. At ff_hot the shorter integration time gives the dead time about 11% more weight, so the deviation from the best-fit line would read about 2.2% instead of 1.96%, inside the 5% limit and over the 2% of the stretch row.
 
 ## Rate window under mismatch
 
