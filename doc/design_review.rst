@@ -180,8 +180,8 @@ section gave D1.
      - Rows ``ripple_10mhz`` and ``ripple_1mhz``, whose benches print the delivered input and bias
        currents of the clean and rippled runs.
    * - D1
-     - Documents called linearity_stretch met at ff_hot on the simulated 1.96%, which leaves out the
-       temperature coefficient of R_th.
+     - Documents called linearity_stretch met at ff_hot on the simulated 1.96%, without the tempco
+       of R_th.
      - minor
-     - With it the deviation is about 2.2% by hand; the documents call the row missed there.
-     - Datasheet, Temperature.
+     - The documents call the row missed there (about 2.2%, hand).
+     - Transfer bench at ff_hot and ``make tempco``.

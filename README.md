@@ -34,7 +34,7 @@ The table gives every row of the specification on the extracted channel (Magic's
 | startup, first of five regular spikes | at most 200 us | 77.7 us / 89.8 us / 65.6 us | 72.1 us / 83.4 us / 61.0 us | met |
 | rate_20n, rate at 20 nA | 25 to 60 kHz | 36.10 kHz / 28.28 kHz / 47.22 kHz | 39.36 kHz / 30.52 kHz / 52.20 kHz | met |
 | linearity, 2 to 100 nA | at most 5% | 1.67% / 1.38% / 2.10% | 0.89% / 0.72% / 1.13% | met |
-| linearity_stretch, 2 to 100 nA | at most 2%, stretch | 1.67% / 1.38% / 2.10% | 0.89% / 0.72% / 1.13% | met at tt and ss_cold; at ff_hot missed with the tempco of R_th (about 2.2%, hand) |
+| linearity_stretch, 2 to 100 nA | at most 2%, stretch | 1.67% / 1.38% / 2.10% | 0.89% / 0.72% / 1.13% | met at tt and ss_cold; at ff_hot missed with the tempco of R_th (about 2.2%, hand, from the datasheet's 1.964%) |
 | ripple_10mhz, rate shift, 10 MHz ripple | at most 3% | 0.069% / 0.078% / 0.044% | 0.031% / 0.117% / 0.038% | met |
 | ripple_1mhz, rate shift, 1 MHz ripple | at most 3%, stretch | 0.005% / 0.035% / 0.037% | 0.054% / 0.031% / 0.186% | met |
 | supply_step, rate shift, 1.62 to 1.98 V | at most 5% | 0.077% / 0.045% / 0.201% | 0.049% / 0.014% / 0.133% | met |
@@ -45,7 +45,7 @@ The table gives every row of the specification on the extracted channel (Magic's
 
 The mismatch row is the sigma over the mean of the rate at 20 nA over 30 fixed-seed samples at tt. no_fire runs at 70 C at each corner's process and supply.
 
-The project's own rows read zero malformed events in the spike, rate and nofire benches and in the power-up bench at every corner on the extracted channel. The power-up bench ramps the supply in 1 us and 1 ms, with and without the bias sink, at 0.5 nA and 200 nA, and turns the sink on 40 us after a 1 us ramp at 200 nA and at 20 nA. The comparator holds FIRE off until the bias has settled, so the widest spike of that bench is 0.225 us at tt, 0.209 us at ss_cold and 0.219 us at ff_hot, inside its 0.25 us. Steady spikes are 0.182 to 0.196 us wide. These figures come from the datasheet's runs of the final cells and layout (doc/datasheet.md, Power-up and Timing of a firing).
+The project's own rows read zero malformed events in the spike, rate, nofire and power-up benches at every corner on the extracted channel. The comparator holds FIRE off until the bias has settled, so the widest spike of the power-up bench is 0.225 us at tt, 0.209 us at ss_cold and 0.219 us at ff_hot, inside its 0.25 us, and steady spikes are 0.182 to 0.196 us wide. These figures come from the datasheet's runs of the final cells and layout, extracted; doc/datasheet.md, Power-up, lists the bench's cases.
 
 Extracted, the rate at 20 nA reads 7.4 to 9.5% below the schematic. MEM carries 112 fF of wiring, 7% of C_m, of which 72 fF is Magic's count of the metal4 above each C_m square's own plates, so part of that shift is an artefact of the extraction (see the layout note). The dead time at 100 nA doubles, from 0.26 us on the schematic to about 0.6 us extracted, because the comparator fires later (0.37 against 0.13 us from the crossing to FIRE at tt) and the drawn refractory's t_ref is 0.08 us longer. That raises the linearity error. The design notes give each move of more than 2% with its cause.
 
